@@ -10,7 +10,10 @@ CORNER  ?= tt
 COSIM_LIB := build/cosim/ormtia_seq_cosim.so
 RTL       := rtl/ormtia_seq.sv
 
-.PHONY: all typ gainlaw testmode test lint unit cosim clean
+DRAWN     := vga_stage gain_ctrl
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all typ gainlaw testmode test lint unit cosim layout clean
 
 all: cosim
 
@@ -22,6 +25,17 @@ $(COSIM_LIB): tb/ormtia_seq_cosim.v $(RTL)
 	cd build/cosim && ngspice vlnggen ../../tb/ormtia_seq_cosim.v ../../$(RTL) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+# DRAWN CORE
+# Each script runs in build/layout and writes CELL.gds there.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	test -f $@ || { tail -20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 
 lint:
 	verilator --lint-only -Wall $(RTL)

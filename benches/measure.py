@@ -1,4 +1,4 @@
-"""Figures that the benches compute from ngspice's output: gain law, THD and eye."""
+"""Figures that the benches compute from ngspice's output: gain law, THD, eye and code steps."""
 
 import argparse
 import math
@@ -171,7 +171,7 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
-def eye(t, v, bits, bit_period, t_first, t_start, max_lag=8, phases=50):
+def eye(t, v, bits, bit_period, t_first, t_start, max_lag=8, phases=50, t_stop=None):
     """Eye of a waveform carrying bits[k] from t_first + k * bit_period.
 
     The delay d from a bit's start to its sample runs over 0 .. max_lag + 1 bit
@@ -185,8 +185,9 @@ def eye(t, v, bits, bit_period, t_first, t_start, max_lag=8, phases=50):
     bits = np.asarray(bits, dtype=int)
     if np.any(np.diff(t) <= 0):
         raise MeasureError("time must rise strictly")
+    end = t[-1] if t_stop is None else min(t_stop, t[-1])
     first = math.ceil((t_start - t_first) / bit_period)
-    last = math.floor((t[-1] - t_first) / bit_period) - max_lag - 2
+    last = math.floor((end - t_first) / bit_period) - max_lag - 2
     if first < 0 or last - first < 16:
         raise MeasureError("the record holds too few bits after the settling time")
     index = np.arange(first, last + 1)
@@ -216,6 +217,34 @@ def eye(t, v, bits, bit_period, t_first, t_start, max_lag=8, phases=50):
             width += openings[high] / (openings[high] - openings[high + 1])
         width = min(width, phases)
     return openings[best], width * step, best // phases, (best % phases) * step
+
+
+# CODE STEPS
+
+def peak_to_peak(t, v, start, stop):
+    window = (t >= start) & (t < stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+    return v[window].max() - v[window].min()
+
+
+def step_glitch(t, v, t_step, t_next, span=100e-9):
+    """Peak-to-peak in the span after a step over the larger of the settled ones, in dB.
+
+    The settled peak-to-peaks are those of the span before the step and of the span
+    before t_next (the next step, or the end of the record).
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t_step - span < t[0] or t_next > t[-1] + 1e-12 or t_next - span < t_step + span:
+        raise MeasureError("the record does not hold the settled spans around the step")
+    old = peak_to_peak(t, v, t_step - span, t_step)
+    new = peak_to_peak(t, v, t_next - span, t_next)
+    glitch = peak_to_peak(t, v, t_step, t_step + span)
+    settled = max(old, new)
+    if settled <= 0:
+        raise MeasureError("the output does not move before or after the step")
+    return 20 * math.log10(glitch / settled)
 
 
 # COMMANDS
@@ -269,6 +298,21 @@ def command_eye(args):
     print(f"eye_lag_bits = {lag}")
     print(f"swing_mv = {1e3 * (v[window].max() - v[window].min()):.3f}")
     print(f"offset_mv = {1e3 * np.mean(v[window]):.3f}")
+
+
+def command_codestep(args):
+    folder = run_dir()
+    bits = prbs7(127)
+    steps = (args.first_step, args.second_step)
+    for name, direction in (("1", ("up", "down")), ("30", ("down", "up"))):
+        table = read_columns(os.path.join(folder, f"codestep_{name}.txt"), 2)
+        t, v = table[:, 0], table[:, 1]
+        ends = (steps[1], t[-1])
+        for step, end, way in zip(steps, ends, direction):
+            print(f"glitch_{name}_{way}_db = {step_glitch(t, v, step, end):.3f}")
+            if name == "1":
+                height = eye(t, v, bits, args.bit_period, args.first, step, t_stop=end)[0]
+                print(f"eye_1_{way}_mv = {1e3 * height:.3f}")
 
 
 def command_pwl(args):
@@ -338,6 +382,12 @@ def main(argv=None):
     eyes.add_argument("--first", type=float, default=10e-9)
     eyes.add_argument("--start", type=float, default=400e-9)
     eyes.set_defaults(run=command_eye)
+    codestep = commands.add_parser("codestep")
+    codestep.add_argument("--bit-period", type=float, default=2.5e-9)
+    codestep.add_argument("--first", type=float, default=10e-9)
+    codestep.add_argument("--first-step", type=float, default=300e-9)
+    codestep.add_argument("--second-step", type=float, default=630e-9)
+    codestep.set_defaults(run=command_codestep)
     pwl = commands.add_parser("pwl")
     pwl.add_argument("--periods", type=int, default=3)
     pwl.add_argument("--bit-period", type=float, default=2.5e-9)

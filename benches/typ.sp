@@ -7,11 +7,27 @@ ormtia typical run: PRBS7 eye
 * load over the same window, in % of its own mean there (a load near cut-off loses the
 * eye); load_min_start_pct covers the whole record, with the first bits after the quiet
 * start, while the CMFB takes up the loads' rise in mean current under data.
+* Load currents come from twins of the load held at each load's own Vgs (VDD to the
+* stage output), since the extracted netlist renumbers the stage's devices.
 .param code=32 test_en=0 dc_en=1
 .include ../spice/ormtia_afe.spice
 .include chain.inc
 .include codes.inc
 .include ../tests/cases/prbs7_400mbps.inc
+
+* LOAD TWINS
+E11 s11 0 xafe.s1p 0 1
+E12 s12 0 xafe.s1n 0 1
+E21 s21 0 xafe.s2p 0 1
+E22 s22 0 xafe.s2n 0 1
+V11 vdd d11 0
+V12 vdd d12 0
+V21 vdd d21 0
+V22 vdd d22 0
+XT11 d11 d11 s11 s11 sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
+XT12 d12 d12 s12 s12 sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
+XT21 d21 d21 s21 s21 sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
+XT22 d22 d22 s22 s22 sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
 
 .control
 let best = 0
@@ -33,16 +49,14 @@ end
 echo "agc_code = $&best"
 alterparam code = $&best
 reset
-save v(outp) v(outn)
-+ @m.xafe.xvga1.xml1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xafe.xvga1.xml2.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xafe.xvga2.xml1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xafe.xvga2.xml2.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(outp) v(outn) i(V11) i(V12) i(V21) i(V22)
 tran 10p 962n 0 20p
 let vdiff = v(outp) - v(outn)
 wrdata eye.txt vdiff
-let l11 = @m.xafe.xvga1.xml1.msky130_fd_pr__nfet_01v8_lvt[id]
-let l12 = @m.xafe.xvga1.xml2.msky130_fd_pr__nfet_01v8_lvt[id]
-let l21 = @m.xafe.xvga2.xml1.msky130_fd_pr__nfet_01v8_lvt[id]
-let l22 = @m.xafe.xvga2.xml2.msky130_fd_pr__nfet_01v8_lvt[id]
+let l11 = i(V11)
+let l12 = i(V12)
+let l21 = i(V21)
+let l22 = i(V22)
 let starts = vector(4)
 let starts[0] = vecmin(l11) / mean(l11)
 let starts[1] = vecmin(l12) / mean(l12)

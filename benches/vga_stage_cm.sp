@@ -1,8 +1,10 @@
 vga_stage common-mode loop step response
 * stage 1 alone, inputs at 1.1 V, outputs loaded by stage 2's input (a second stage) and wiring
 * a 4 uA step (1 ns edge) into each output at 20 ns moves the common mode; the CMFB pulls it back
-* figures per code 0, 32, 63: overshoot of the common-mode excursion's return in %, and the time
-* from the step until the common mode stays within 10 % of its peak excursion, in ns
+* figures per code 0, 32, 63: the peak excursion in mV; overshoot of its return past the
+* rest level in % of the peak; the error left 1 us after the step in % of the peak (near 0
+* for a live loop, 100 for a dead one); the time from the step until the common mode stays
+* within 10 % of its peak excursion, in ns
 .include ../spice/vga_stage.spice
 .param code = 63
 .param ictrl = {(code - 31.5)*10u/11}
@@ -29,22 +31,22 @@ foreach c 0 32 63
   meas tran v0 find vc at=19n
   meas tran vend find vc at=1190n
   meas tran vmax max vc from=20n to=1190n
-  meas tran vmin min vc from=20n to=1190n
+  meas tran vres find vc at=1020n
   let pk = vmax - v0
+  let half = v0 + 0.5*pk
+  meas tran thalf when vc = half fall=1
+  meas tran vmin min vc from=$&thalf to=1190n
   let os = 100*(v0 - vmin)/pk
-  if os < 0
-    let os = 0
-  end
+  let rs = 100*(vres - v0)/pk
   let band = 0.1*pk
   let hi = v0 + band
   meas tran tlast when vc = hi cross=LAST
   let ts = (tlast - 20n)*1e9
   let pkmv = 1000*pk
-  let resid = 1000*(vend - v0)
   echo "cm_peak_mv_code$c = $&pkmv"
   echo "cm_overshoot_pct_code$c = $&os"
+  echo "cm_residual_pct_code$c = $&rs"
   echo "cm_settle_ns_code$c = $&ts"
-  echo "cm_residual_mv_code$c = $&resid"
 end
 .endc
 .end

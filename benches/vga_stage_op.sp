@@ -1,9 +1,12 @@
-vga_stage operating point: tail headroom and load current
+vga_stage operating point: tail headroom, load current and PMOS source budget
 * stage 1 (inputs at 1.1 V) -> stage 2 -> outbuf with 200 fF loads
 * IC1/IC2 from the gain law: Ictrl = (code - 31.5) IREF/11, IC1,2 = 22u -/+ Ictrl + Ictrl^2/80u
 * IB 10 uA into each block; each block fed from its own supply source to read its current
-* figures: tail Vds - Vdsat in mV at codes 0, 32, 63 (both stages); load current against
-* 10 (IC1 + 4 uA) in % at codes 58-63 (worst of the four loads); supply current per stage
+* figures: tail Vds - Vdsat in mV at codes 0, 32, 63 (both stages); each load's current
+* against 10 (IC1 + 4 uA) in % (worst of the four loads) at codes 0, 6, 12 and 58-63; the
+* PMOS source current at code 0 in % of its load's current
+* Currents and Vdsat come from twins of the stage's devices held at the same terminal
+* voltages (the extracted netlist renumbers the stage's own devices)
 .include ../spice/vga_stage.spice
 .include ../spice/outbuf.spice
 .param code = 63
@@ -27,36 +30,62 @@ XS2 vd2 0 o1p o1n o2p o2n ic1b ic2b ib2 vga_stage
 XB vd3 0 o2p o2n bp bn ib3 outbuf
 CLP bp 0 200f
 CLN bn 0 200f
+
+* LOAD TWINS, gate and drain at VDD, source and body at the output
+EL1P l1p 0 o1p 0 1
+EL1N l1n 0 o1n 0 1
+EL2P l2p 0 o2p 0 1
+EL2N l2n 0 o2n 0 1
+VL1P vdd t1p 0
+VL1N vdd t1n 0
+VL2P vdd t2p 0
+VL2N vdd t2n 0
+XTL1P t1p t1p l1p l1p sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
+XTL1N t1n t1n l1n l1n sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
+XTL2P t2p t2p l2p l2p sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
+XTL2N t2n t2n l2n l2n sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
+
+* PMOS SOURCE TWIN, stage 1 OUTP side
+EPG pg 0 xs1.vg 0 1
+EPD pdr 0 o1p 0 1
+VPS vdd ps 0
+XTP pdr pg ps vdd sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=10 ad=6.38 as=6.38 pd=47.2 ps=47.2
+
+* TAIL TWINS, for Vdsat
+ET1G g1 0 ic2a 0 1
+ET1D d1 0 xs1.tail 0 1
+ET2G g2 0 ic2b 0 1
+ET2D d2 0 xs2.tail 0 1
+XTT1 d1 g1 0 0 sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=60 ad=44.2 as=44.2 pd=323 ps=323
+XTT2 d2 g2 0 0 sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=60 ad=44.2 as=44.2 pd=323 ps=323
+
 .control
 foreach c 0 32 63
   alterparam code = $c
   reset
   op
-  let h1 = 1000*(@m.xs1.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xs1.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-  let h2 = 1000*(@m.xs2.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xs2.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-  let hp1 = 1000*(v(vdd) - v(o1p) - abs(@m.xs1.xmp1.msky130_fd_pr__pfet_01v8[vdsat]))
-  let hp2 = 1000*(v(vdd) - v(o2p) - abs(@m.xs2.xmp1.msky130_fd_pr__pfet_01v8[vdsat]))
+  let h1 = 1000*(v(xs1.tail) - @m.xtt1.msky130_fd_pr__nfet_01v8[vdsat])
+  let h2 = 1000*(v(xs2.tail) - @m.xtt2.msky130_fd_pr__nfet_01v8[vdsat])
   let id1 = 1000*i(VD1)
   let id2 = 1000*i(VD2)
   echo "tail1_margin_mv_code$c = $&h1"
   echo "tail2_margin_mv_code$c = $&h2"
-  echo "pmos1_margin_mv_code$c = $&hp1"
-  echo "pmos2_margin_mv_code$c = $&hp2"
   echo "out1_cm_v_code$c = $&v(o1p)"
   echo "out2_cm_v_code$c = $&v(o2p)"
   echo "idd1_ma_code$c = $&id1"
   echo "idd2_ma_code$c = $&id2"
 end
+
 set worst = 0
-foreach c 58 59 60 61 62 63
+foreach c 0 6 12 58 59 60 61 62 63
   alterparam code = $c
   reset
   op
   let ideal = 10*(@I11[current] + 4u)
-  let e1 = 100*(@m.xs1.xml1.msky130_fd_pr__nfet_01v8_lvt[id]/ideal - 1)
-  let e2 = 100*(@m.xs1.xml2.msky130_fd_pr__nfet_01v8_lvt[id]/ideal - 1)
-  let e3 = 100*(@m.xs2.xml1.msky130_fd_pr__nfet_01v8_lvt[id]/ideal - 1)
-  let e4 = 100*(@m.xs2.xml2.msky130_fd_pr__nfet_01v8_lvt[id]/ideal - 1)
+  let e1 = 100*(i(VL1P)/ideal - 1)
+  let e2 = 100*(i(VL1N)/ideal - 1)
+  let e3 = 100*(i(VL2P)/ideal - 1)
+  let e4 = 100*(i(VL2N)/ideal - 1)
   let ew = e1
   if abs(e2) > abs(ew)
     let ew = e2
@@ -71,6 +100,10 @@ foreach c 58 59 60 61 62 63
   let wprev = $worst
   if abs(ew) > abs(wprev)
     set worst = "$&ew"
+  end
+  if $c = 0
+    let pmos = 100*i(VPS)/i(VL1P)
+    echo "pmos_pct_code0 = $&pmos"
   end
 end
 echo "load_err_pct_worst = $worst"

@@ -34,24 +34,26 @@ XMLR VDD VDD REP REP sky130_fd_pr__nfet_01v8_lvt W=9.6 L=0.25 nf=4 ad=1.74 as=1.
 * IC2 MIRROR: tail = 20 IC2
 * Diode: 3 fingers 5/0.5; Vgs ~0.65 V at 60.8 uA
 XMD2 IC2 IC2 VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2
-* Tail: 60 fingers, 1.22 mA at Vdsat ~0.1 V
+* Tail: 60 fingers, 1.22 mA at code 63; copies 0.91-0.95 of 20 IC2 there (ss_cold to
+* ff_cold), since its Vds sits well under the diode's; the law takes the ratio in its fit
 XMT TAIL IC2 VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=60 ad=44.2 as=44.2 pd=323 ps=323
-* Gate hold: ~2.5 pF; the tail's Cgd fed the input's common mode into this node (7 kohm at
-* code 0), modulating the tail at the signal frequency: HD2 -33 dBc at 50 MHz, now -40
-XCT VDD IC2 VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=10 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+* Gate hold: MIM 35 x 35 um, 2.48 pF (+/-~10 % with the cap corner); the tail's Cgd fed the
+* input's common mode into this node (7 kohm at code 0), modulating the tail at 50 MHz
+XCT IC2 VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 
-* IC1 MIRROR: replica sink = IC1, sinks ~10 IC1
-* Diode: 8/4; L 4 holds the replica sink to 1 % across 0.7 V of Vds difference
-XMD1 IC1 IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* Replica sinks: four twins of the diode, 4 IC1; twins, not one W=32 device, to share its bin
-XMSR1 REP IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMSR2 REP IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMSR3 REP IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMSR4 REP IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* Sinks: 20/1 (~10 IC1); short and narrow for the output's drain area, ratio not critical:
-* the CMFB takes up their error in the PMOS sources
-XMS1 OUTP IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10 ad=3.19 as=3.19 pd=25.2 ps=25.2
-XMS2 OUTN IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10 ad=3.19 as=3.19 pd=25.2 ps=25.2
+* IC1 MIRROR: replica sink = 4 IC1, output sinks = 12 IC1, all of one 4/2 finger
+* Diode: two 4/2 fingers, Vov ~0.35 V at 60.8 uA
+XMD1 IC1 IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+* Replica sinks: four twins of the diode, 4 IC1; L 2 holds them within ~1 % of the diode
+* at code 63, where REP sits ~0.6 V above it
+XMSR1 REP IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XMSR2 REP IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XMSR3 REP IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XMSR4 REP IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+* Sinks: 24 fingers, 12 IC1 against the load's 10 IC1, so the PMOS sources keep 10 IC2 + 2 IC1
+* (~24 % of the load current at code 0) and the CMFB stays in control at every code
+XMS1 OUTP IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=2 nf=24 ad=14.5 as=14.5 pd=107 ps=107
+XMS2 OUTN IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=2 nf=24 ad=14.5 as=14.5 pd=107 ps=107
 
 * PMOS SOURCES, gates from the CMFB
 * Source: W/L 40/0.25, 608 uA at Vsd 0.55 V; short L for drain area
@@ -82,8 +84,8 @@ XMC4 Y REP CT VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 p
 * left 2 mV of offset, -3.5 % of load current
 XMCP1 CX CX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
 XMCP2 Y CX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
-* Compensation: 1.3 pF MOS capacitor, Y to VDD, dominant pole; 0.85 pF rang 46 % at code 63
-XMCC VDD Y VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=10 nf=1 ad=4.35 as=4.35 pd=30.6 ps=30.6
+* Compensation: MIM 12 x 12 um, 0.30 pF, Y to VDD, dominant pole
+XMCC Y VDD sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 * Follower: shifts Y down to VG; 40 uA lifts its pole above the loop's crossover; W 24 and
 * its own p-well (body to VG) drop only ~0.55 V, so Y rests at CX (W 4, body to VSS: 0.8 V,
 * Y 0.22 V above CX, 4 mV of offset, -7 % of load current)

@@ -247,3 +247,59 @@ def test_pwl_levels_and_mean(capsys):
     window = (t >= 10e-9)
     average = np.trapezoid(i[window], t[window]) / (t[-1] - 10e-9)
     assert average == pytest.approx(50e-6 + 40e-6 / 127, rel=0.01)
+
+
+# CODE STEPS
+
+def stepped_square(before, after, spike, t_step=300e-9, end=640e-9):
+    t = np.arange(0, end, 0.1e-9)
+    level = np.where(t < t_step, before, after)
+    v = level * np.sign(np.sin(2 * np.pi * t / 5e-9) + 1e-9)
+    v[(t >= t_step + 20e-9) & (t < t_step + 22e-9)] = spike
+    return t, v
+
+
+def test_glitch_of_a_spike_over_the_larger_envelope():
+    t, v = stepped_square(0.1, 0.2, 0.3)
+    # 0.3 - (-0.2) = 0.5 V peak-to-peak in the glitch span against 0.4 V settled
+    assert measure.step_glitch(t, v, 300e-9, 630e-9) == pytest.approx(20 * math.log10(0.5 / 0.4), abs=1e-6)
+
+
+@pytest.mark.parametrize("before, after", [(0.2, 0.1), (0.1, 0.2)])
+def test_glitch_takes_the_larger_side_in_either_order(before, after):
+    t, v = stepped_square(before, after, 0.0)
+    # a step with no spike: the glitch span holds the new level only
+    expected = 20 * math.log10(2 * after / (2 * max(before, after)))
+    assert measure.step_glitch(t, v, 300e-9, 630e-9) == pytest.approx(expected, abs=1e-6)
+
+
+def test_glitch_needs_the_settled_spans():
+    t, v = stepped_square(0.1, 0.2, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.step_glitch(t, v, 50e-9, 630e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_glitch(t, v, 300e-9, 800e-9)
+
+
+def test_flat_record_has_no_glitch_figure():
+    t = np.arange(0, 630e-9, 0.1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_glitch(t, np.zeros_like(t), 300e-9, 630e-9)
+
+
+def test_eye_stop_limits_the_window():
+    bits = measure.prbs7(127)
+    period = 2.5e-9
+    t = np.arange(0, 127 * 3 * period, period / 20)
+    index = np.floor(t / period).astype(int) % 127
+    v = np.where(np.array(bits)[index] == 1, 0.1, -0.1)
+    v[t > 600e-9] *= -1
+    open_height = measure.eye(t, v, bits, period, 0.0, 100e-9, t_stop=550e-9)[0]
+    closed_height = measure.eye(t, v, bits, period, 0.0, 100e-9)[0]
+    assert open_height == pytest.approx(0.2)
+    assert closed_height < 0
+
+
+def test_codestep_without_its_records_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["codestep"]) == 1
