@@ -1,6 +1,7 @@
 # ormtia: receive front end of a plastic-optical-fibre transceiver on sky130A.
 
 CONFIG  := signoff/ormtia.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := signoff sim $(CONFIG)
 RUNS    := build/signoff/ormtia
 PYTHON  ?= python3
@@ -58,8 +59,8 @@ testmode: cosim
 	$(SIM) testmode --corner $(CORNER)
 
 # WHAT CI RUNS
-test: lint unit cosim
-	signoff run $(CONFIG)
+test: lint unit cosim layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 	@echo "Pending (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 

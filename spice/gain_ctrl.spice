@@ -54,14 +54,4 @@ XO1A z1a p2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=16 ad=11.6 as=13.05 
 XO1AC IC1A pc z1a VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XO1B z1b p2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XO1BC IC1B pc z1b VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-
-* wire load
-CW1 ICTRL VSS 10f
-CW2 t VSS 5f
-CW3 p1 VSS 10f
-CW4 p2 VSS 10f
-CW5 IC1A VSS 10f
-CW6 IC2A VSS 10f
-CW7 IC1B VSS 10f
-CW8 IC2B VSS 10f
 .ends
