@@ -6,7 +6,7 @@ bias copy accuracy
 
 VDD vdd 0 {vdd}
 IREF iref 0 10u
-X1 vdd 0 iref o1 o2 o3 o4 o5 o6 o7 bias
+X1 vdd 0 iref o1 o2 o3 o4 o5 o6 o7 o8 bias
 VO1 o1 0 0.45
 VO2 o2 0 0.45
 VO3 o3 0 0.45
@@ -14,16 +14,17 @@ VO4 o4 0 0.45
 VO5 o5 0 0.45
 VO6 o6 0 0.45
 VO7 o7 0 0.45
+VO8 o8 0 0.45
 
 .control
 let worst = 0
 foreach vo 0.45 0.9
-  foreach s vo1 vo2 vo3 vo4 vo5 vo6 vo7
+  foreach s vo1 vo2 vo3 vo4 vo5 vo6 vo7 vo8
     alter $s dc = $vo
   end
   op
   set k = 1
-  foreach n dac gc vga1 vga2 buf test dcoc
+  foreach n dac gc vga1 vga2 buf test dcoc voc
     let i = vo{$k}#branch*1e6
     let e = abs(i/10 - 1)*100
     if e > worst

@@ -8,13 +8,14 @@ dac sign into gain_ctrl
 
 VDD vdd 0 {vdd}
 IREF iref 0 10u
-XB vdd 0 iref ibdac ibgc nc1 nc2 nc3 nc4 nc5 bias
+XB vdd 0 iref ibdac ibgc nc1 nc2 nc3 nc4 nc5 nc6 bias
 VNC nc 0 0.7
 RNC1 nc1 nc 1
 RNC2 nc2 nc 1
 RNC3 nc3 nc 1
 RNC4 nc4 nc 1
 RNC5 nc5 nc 1
+RNC6 nc6 nc 1
 
 VC0 c0 0 0
 VC1 c1 0 0

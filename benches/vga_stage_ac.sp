@@ -1,11 +1,13 @@
 vga_stage small-signal gain, bandwidth and output capacitance
 * stage 1 driven on INN (INP at 1.1 V) through 100 ohm, loaded by stage 2 -> outbuf -> 200 fF
+* and by vga_offset (its correction sources on stage 1, its sense resistors on stage 2)
 * IC1/IC2 from the gain law at codes 0, 32, 63; IB 10 uA into each block
 * run 1: gain at 1 MHz (dB) and -3 dB bandwidth (MHz) of stage 1, OUTP - OUTN against INP - INN
 * run 2: inputs quiet, 1 A differential AC current into stage 1's outputs: output resistance R,
 * its -3 dB frequency f, and C = 1/(2 pi R f) per output in fF
 .include ../spice/vga_stage.spice
 .include ../spice/outbuf.spice
+.include ../spice/vga_offset.spice
 .param code = 63
 .param ictrl = {(code - 31.5)*10u/11}
 .param ic1v = {22u - ictrl + ictrl*ictrl/80u}
@@ -22,9 +24,11 @@ I22 vdd ic2b {ic2v}
 IB1 vdd ib1 10u
 IB2 vdd ib2 10u
 IB3 vdd ib3 10u
+IB4 vdd ib4 10u
 XS1 vdd 0 inp inn o1p o1n ic1a ic2a ib1 vga_stage
 XS2 vdd 0 o1p o1n o2p o2n ic1b ic2b ib2 vga_stage
 XB vdd 0 o2p o2n bp bn ib3 outbuf
+XO vdd 0 o2p o2n o1p o1n ib4 vga_offset
 CLP bp 0 200f
 CLN bn 0 200f
 IXP 0 o1p dc 0 ac {1-sig}

@@ -1,14 +1,17 @@
 vga_stage operating point: tail headroom, load current and PMOS source budget
-* stage 1 (inputs at 1.1 V) -> stage 2 -> outbuf with 200 fF loads
+* stage 1 (inputs at 1.1 V) -> stage 2 -> outbuf with 200 fF loads, vga_offset around the stages
 * IC1/IC2 from the gain law: Ictrl = (code - 31.5) IREF/11, IC1,2 = 22u -/+ Ictrl + Ictrl^2/80u
 * IB 10 uA into each block; each block fed from its own supply source to read its current
 * figures: tail Vds - Vdsat in mV at codes 0, 32, 63 (both stages); each load's current
 * against 10 (IC1 + 4 uA) in % (worst of the four loads) at codes 0, 6, 12 and 58-63; the
-* PMOS source current at code 0 in % of its load's current
+* mean of each stage's two loads against the same (load_cm_err, worst stage), which the
+* CMFB sets and an offset does not move; the PMOS source current at code 0 in % of its
+* load's current
 * Currents and Vdsat come from twins of the stage's devices held at the same terminal
 * voltages (the extracted netlist renumbers the stage's own devices)
 .include ../spice/vga_stage.spice
 .include ../spice/outbuf.spice
+.include ../spice/vga_offset.spice
 .param code = 63
 .param ictrl = {(code - 31.5)*10u/11}
 .param ic1v = {22u - ictrl + ictrl*ictrl/80u}
@@ -25,9 +28,11 @@ I22 vdd ic2b {ic2v}
 IB1 vdd ib1 10u
 IB2 vdd ib2 10u
 IB3 vdd ib3 10u
+IB4 vdd ib4 10u
 XS1 vd1 0 in in o1p o1n ic1a ic2a ib1 vga_stage
 XS2 vd2 0 o1p o1n o2p o2n ic1b ic2b ib2 vga_stage
 XB vd3 0 o2p o2n bp bn ib3 outbuf
+XO vdd 0 o2p o2n o1p o1n ib4 vga_offset
 CLP bp 0 200f
 CLN bn 0 200f
 
@@ -97,6 +102,13 @@ foreach c 0 6 12 58 59 60 61 62 63
     let ew = e4
   end
   echo "load_err_pct_code$c = $&ew"
+  let m1 = 100*((i(VL1P) + i(VL1N))/(2*ideal) - 1)
+  let m2 = 100*((i(VL2P) + i(VL2N))/(2*ideal) - 1)
+  let mw = m1
+  if abs(m2) > abs(mw)
+    let mw = m2
+  end
+  echo "load_cm_err_pct_code$c = $&mw"
   let wprev = $worst
   if abs(ew) > abs(wprev)
     set worst = "$&ew"

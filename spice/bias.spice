@@ -1,8 +1,8 @@
 * bias: PMOS cascode mirror tree that copies the chip reference to every block
 * IREF: the reference sinks 10 uA from this pin (sits 1.05-1.22 V under VDD)
 * IB_*: each sources 10 uA into a block's NMOS diode at 0.45-0.9 V
-* 80 uA from VDD (reference branch and seven copies)
-.subckt bias VDD VSS IREF IB_DAC IB_GC IB_VGA1 IB_VGA2 IB_BUF IB_TEST IB_DCOC
+* 90 uA from VDD (reference branch and eight copies)
+.subckt bias VDD VSS IREF IB_DAC IB_GC IB_VGA1 IB_VGA2 IB_BUF IB_TEST IB_DCOC IB_VOC
 * junctions: xschem's sky130 finger formula, 0.29 um diffusion
 
 * REFERENCE BRANCH
@@ -28,6 +28,8 @@ XM6 x6 IREF_G VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=4 ad=2.9 as=4.35 p
 XC6 IB_TEST IREF x6 VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XM7 x7 IREF_G VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XC7 IB_DCOC IREF x7 VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM8 x8 IREF_G VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XC8 IB_VOC IREF x8 VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * wire load
 CW1 IREF_G VSS 20f

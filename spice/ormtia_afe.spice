@@ -10,11 +10,12 @@
 .include testgen.spice
 .include vga_stage.spice
 .include outbuf.spice
+.include vga_offset.spice
 
 .subckt ormtia_afe VDD VSS IREF IPD OUTP OUTN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TEST_EN DC_EN
 
 * Bias and gain control
-Xbias VDD VSS IREF ib_dac ib_gc ib_vga1 ib_vga2 ib_buf ib_test ib_dcoc bias
+Xbias VDD VSS IREF ib_dac ib_gc ib_vga1 ib_vga2 ib_buf ib_test ib_dcoc ib_voc bias
 Xdac VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 ictrl ib_dac dac
 Xgc VDD VSS ictrl ic1a ic2a ic1b ic2b ib_gc gain_ctrl
 
@@ -28,6 +29,9 @@ Xtest VDD VSS TEST_EN IPD ib_test testgen
 Xvga1 VDD VSS ref tia_out s1p s1n ic1a ic2a ib_vga1 vga_stage
 Xvga2 VDD VSS s1p s1n s2p s2n ic1b ic2b ib_vga2 vga_stage
 Xbuf VDD VSS s2p s2n OUTP OUTN ib_buf outbuf
+
+* VGA offset loop: senses stage 2, corrects at stage 1
+Xvoc VDD VSS s2p s2n s1p s1n ib_voc vga_offset
 
 * Wire loads between blocks: ~0.1 fF/um of minimum metal2 over the routes of the floorplan
 Cw_ipd IPD VSS 10f
