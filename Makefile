@@ -12,9 +12,10 @@ COSIM_LIB := build/cosim/ormtia_seq_cosim.so
 RTL       := rtl/ormtia_seq.sv
 
 DRAWN     := vga_stage gain_ctrl
+EXTRACTED := vga_stage_ac gain_ctrl_k ac_max gainlaw
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ gainlaw testmode test lint unit cosim layout clean
+.PHONY: all typ gainlaw testmode test lint unit cosim layout extract clean
 
 all: cosim
 
@@ -37,6 +38,16 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 \
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	test -f $@ || { tail -20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+
+# DRC and LVS on the core, then its benches on the extracted and the schematic netlists
+extract: layout
+	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only drc,lvs || exit 1; done
+	$(SIM) $(EXTRACTED) --corner $(CORNER) --samples 0 --out build/extract/layout > build/extract_layout.log
+	$(SIM) $(EXTRACTED) --corner $(CORNER) --samples 0 --schematic --out build/extract/schematic > build/extract_schematic.log
+	@awk -F, 'FNR == 1 {next} NR == FNR {schematic[$$1] = $$3; next} \
+	  BEGIN {printf "%-28s %14s %14s\n", "row ($(CORNER))", "schematic", "extracted"} \
+	  {printf "%-28s %14s %14s %s\n", $$1, schematic[$$1], $$3, $$4}' \
+	  build/extract/schematic/spec/values.csv build/extract/layout/spec/values.csv
 
 lint:
 	verilator --lint-only -Wall $(RTL)

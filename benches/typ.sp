@@ -14,6 +14,7 @@ ormtia typical run: PRBS7 eye
 .include chain.inc
 .include codes.inc
 .include ../tests/cases/prbs7_400mbps.inc
+.include twins.inc
 
 * LOAD TWINS
 E11 s11 0 xafe.s1p 0 1
@@ -24,10 +25,10 @@ V11 vdd d11 0
 V12 vdd d12 0
 V21 vdd d21 0
 V22 vdd d22 0
-XT11 d11 d11 s11 s11 sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
-XT12 d12 d12 s12 s12 sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
-XT21 d21 d21 s21 s21 sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
-XT22 d22 d22 s22 s22 sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
+XT11 d11 s11 load_twin
+XT12 d12 s12 load_twin
+XT21 d21 s21 load_twin
+XT22 d22 s22 load_twin
 
 .control
 let best = 0

@@ -8,10 +8,11 @@ vga_stage operating point: tail headroom, load current and PMOS source budget
 * CMFB sets and an offset does not move; the PMOS source current at code 0 in % of its
 * load's current
 * Currents and Vdsat come from twins of the stage's devices held at the same terminal
-* voltages (the extracted netlist renumbers the stage's own devices)
+* voltages (the extracted netlist renumbers the stage's own devices), drawn finger by finger
 .include ../spice/vga_stage.spice
 .include ../spice/outbuf.spice
 .include ../spice/vga_offset.spice
+.include twins.inc
 .param code = 63
 .param ictrl = {(code - 31.5)*10u/11}
 .param ic1v = {22u - ictrl + ictrl*ictrl/80u}
@@ -45,24 +46,24 @@ VL1P vdd t1p 0
 VL1N vdd t1n 0
 VL2P vdd t2p 0
 VL2N vdd t2n 0
-XTL1P t1p t1p l1p l1p sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
-XTL1N t1n t1n l1n l1n sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
-XTL2P t2p t2p l2p l2p sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
-XTL2N t2n t2n l2n l2n sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
+XTL1P t1p l1p load_twin
+XTL1N t1n l1n load_twin
+XTL2P t2p l2p load_twin
+XTL2N t2n l2n load_twin
 
 * PMOS SOURCE TWIN, stage 1 OUTP side
 EPG pg 0 xs1.vg 0 1
 EPD pdr 0 o1p 0 1
 VPS vdd ps 0
-XTP pdr pg ps vdd sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=10 ad=6.38 as=6.38 pd=47.2 ps=47.2
+XTP pdr pg ps pmos_source_twin
 
-* TAIL TWINS, for Vdsat
+* TAIL FINGER TWINS, for Vdsat (one 5/0.5 finger of the tail, at its Vgs and Vds)
 ET1G g1 0 ic2a 0 1
 ET1D d1 0 xs1.tail 0 1
 ET2G g2 0 ic2b 0 1
 ET2D d2 0 xs2.tail 0 1
-XTT1 d1 g1 0 0 sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=60 ad=44.2 as=44.2 pd=323 ps=323
-XTT2 d2 g2 0 0 sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=60 ad=44.2 as=44.2 pd=323 ps=323
+XTT1 d1 g1 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XTT2 d2 g2 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
 foreach c 0 32 63

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice on paper: once by three reviewers working side by side
 before any circuit was drawn (findings D1 to D12), and once more while the first cut was
-being built (cases R1 to R4). Each row gives the failing case as found on the plan (its
+being built (cases R1 to R4). The first cut was then reviewed as built (E1 to E12), and the
+offset loop added after that review was planned and read by one more reviewer before it
+was built (V1 to V7). Each row gives the failing case as found on the plan (its
 figures are the reviewers' hand arithmetic, not simulations), how severe it was, the fix,
 and the run that covers it. The results of those runs are in the
 project's review table.
@@ -38,7 +40,7 @@ First review
        ~90-160 nA input-referred.
      - High
      - Self-biased replica and a ~1 Mohm, ~20 pF low-pass to REF.
-     - noise (per-block shares), tia_noise
+     - noise (per-block shares)
    * - D4
      - A PMOS source of 31.5 Ilsb with NMOS sinks gives (31.5 - code) Ilsb:
        code 63 is least gain.
@@ -137,3 +139,147 @@ Second review
        to deep n-well capacitance (the kit's diode model stalls .op and transients).
        The extracted netlist gets it with the layout.
      - vga_stage_ac, ac_max
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - vga_stage's IC1 sinks (20/1 copies of an 8/4 diode) carried 0.74-0.81 of 10 IC1.
+       At code 0 the PMOS sources were cut off and the loads ran 12-19 % short: the
+       common-mode loop was open for codes 0-12.
+     - High
+     - IC1 mirror built of one 4/2 finger; sinks at 12 IC1, so the PMOS sources keep
+       10 IC2 + 2 IC1.
+     - vga_stage_op (load current at codes 0, 6, 12, 58-63; PMOS source at code 0)
+   * - E2
+     - The code-0 common-mode row passed a dead loop: its residual equalled its peak and
+       the overshoot was clamped to 0.
+     - High
+     - Residual rows 1 us after the step; overshoot measured after the return passes half
+       the peak, with no clamp.
+     - vga_stage_cm (cmfb_residual_code0/32/63)
+   * - E3
+     - The CMFB's "1.3 pF" was a regular-Vt PMOS in depletion (0.25-0.29 pF); the tail
+       hold "2.5 pF" was 1.2-1.9 pF; the TIA's "30 pF" 19-20 pF.
+     - High
+     - MIM capacitors in vga_stage (0.30 pF, 2.48 pF); MOS capacitors elsewhere held in
+       inversion, each comment giving its value at its bias.
+     - vga_stage_cm, thd
+   * - E4
+     - The mean-current sink saturated at 220 uA at 1.71 V, and REF - OUT reached 36 mV
+       at 260 uA.
+     - High
+     - Headroom for the sink; the range is stated as 5-250 uA.
+     - dcoc_loop at 250 uA
+   * - E5
+     - The V-I converter's own loop had no row.
+     - Medium
+     - A row on its phase margin.
+     - dcoc_vi
+   * - E6
+     - The standing 10 uA source gave 8.7-9.3 uA (its switch left it in triode).
+     - Low
+     - Wider switch; a row on the standing current.
+     - dcoc_loop
+   * - E7
+     - Comments and documents disagreed with the devices (V-I pair region, tail copy ratio,
+       the datasheet's load-margin statement, a bench name that did not exist).
+     - Low
+     - Each corrected.
+     - reading
+   * - E8
+     - A 2 us supply ramp at code 32 railed the integrator and took 110-115 us to settle.
+     - Medium
+     - Start-up row.
+     - power_up
+   * - E9
+     - Outside signoff (without ngbehavior=hsa) plain ngspice stopped at ss, 85 C on a
+       negative Vsat in gain_ctrl's XNC.
+     - Low
+     - The README says how a deck is run outside signoff.
+     - reading
+   * - E10
+     - The mean-current loop was the largest share of the noise at max gain (80-133 nA),
+       and a short overload charged its integrator for microseconds.
+     - High
+     - Its share under 50 nA at every corner; recovery from 1 mA for 100 ns under 1 us.
+     - noise (in_dcoc_na), overload
+   * - E11
+     - Stepping the code down under data starved the loads for ~8 ns: the tail followed
+       IC2 in 10 ns, the IC1 sinks in 40-60 ns, and the gain spiked ~4 dB.
+     - Medium
+     - A code-step bench; the one-code step keeps the eye open.
+     - codestep
+   * - E12
+     - At power-up the integrator's capacitor to VDD carried VC up with the supply, so the
+       sink started fully on.
+     - Medium
+     - The loop starts from its rest state.
+     - power_up
+
+Review of the offset loop's plan
+--------------------------------
+
+Mismatch runs of the first cut showed the VGA's own offset, amplified, cutting the least
+load current under data to 6.6 % of its mean. The plan added a slow loop, vga_offset, from
+stage 2's outputs to stage 1's outputs. One reviewer read only the specification and the
+plan, and worked cases through it on paper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The sense pair's gates (4/8 each) put 60-180 fF on stage 2's outputs, moving their
+       pole from ~550 to 325-440 MHz; the data swing also cut the pair's gain to ~0.2.
+     - High
+     - 1 Mohm res_high_po in series with each gate (~56 kohm of distributed RC at 500 MHz).
+     - vga_stage_ac, ac_max
+   * - V2
+     - VI's window closes at 1.71 V with a 1.26 V common mode: the integrator's floor meets
+       VR.
+     - Medium
+     - Not a real case (the 1.26 V common mode comes with 1.89 V); VI's room is a row.
+     - vga_offset_loop (vi_room_mv_code63 at every corner)
+   * - V3
+     - The correction's range is short at code 0 (100 uA needed for a 3-sigma offset
+       against 40 uA on the negative side).
+     - Medium
+     - Accepted: the loop clamps at low codes, where the VGA's gain of ~0.1 keeps offsets
+       small; stated in the block's header.
+     - typ over mismatch
+   * - V4
+     - Supply ripple above the loop's band reached the output differentially (VI held to
+       VSS, VR following VDD).
+     - Medium
+     - The integrating capacitor goes to VDD, so VI follows VDD as VR does.
+     - none (the benches' supply is ideal)
+   * - V5
+     - Stage 1's common-mode budget is 80 uA a side at full correction, not 40.
+     - Low
+     - PMOS source budget checked with the loop in place.
+     - vga_stage_op (pmos_pct_code0)
+   * - V6
+     - The correction's noise is ~2.7 times the plan's figure.
+     - Low
+     - None; it stays a small share.
+     - noise
+   * - V7
+     - The correction devices load stage 1's outputs with 15-20 fF, not 10.
+     - Low
+     - None; counted in the stage-pole row.
+     - vga_stage_ac

@@ -9,27 +9,21 @@
 
 * PAIR, one isolated p-well, body to the tail
 * Pair: W/L 24/0.25 (= loads, M = 1); Vgs 0.78 V at 648 uA keeps the tail out of triode at ss_cold
-XM1 OUTN INP TAIL TAIL sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
-XM2 OUTP INN TAIL TAIL sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
-* Well: 10.5 x 9 um, both halves; junction as a capacitor, as for the loads below
-CDWP TAIL VDD {0.77*95e-12*sw_pw_dnw_cj + 0.82*39*3.743e-16*sw_pw_dnw_cj/3.824e-4}
+* Eight 3 um fingers: halves of four for the drawn ABBA, sources shared
+XM1 OUTN INP TAIL TAIL sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=8 ad=3.92 as=3.92 pd=29.6 ps=29.6
+XM2 OUTP INN TAIL TAIL sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=8 ad=3.92 as=3.92 pd=29.6 ps=29.6
 
 * LOADS, isolated p-wells, body to source
+* Well junctions to the deep n-well: in the extracted netlist only (Magic's area term, not
+* the kit's pw2dn: its diode stalls .op, and LVS refuses a capacitor standing in for it)
 * Load: W/L 24/0.25, 76-648 uA; gm ~1.2 mS at 76 uA sets the code-63 pole
 XML1 VDD VDD OUTP OUTP sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
 XML2 VDD VDD OUTN OUTN sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
-* Well: 10.5 x 5 um p-well in deep n-well, as the kit's pw2dn junction capacitance at
-* ~0.7 V reverse bias; the kit's pw2dn diode (series resistance 9e-10/area ohm) stalls .op
-* and transients, so its cj and cjsw stand in as a capacitor that follows the cap corner
-CDW1 OUTP VDD {0.77*52e-12*sw_pw_dnw_cj + 0.82*31*3.743e-16*sw_pw_dnw_cj/3.824e-4}
-CDW2 OUTN VDD {0.77*52e-12*sw_pw_dnw_cj + 0.82*31*3.743e-16*sw_pw_dnw_cj/3.824e-4}
 
 * REPLICA LOAD
-* Replica: four load fingers, carries 4 (IC1 + 4 uA), 0.4 of each load; W 9.6, not 2.4: the
-* kit's corner Vth has a 1/W term (3.1 mV at 2.4 um, 0.5 mV at 9.6 um, against the load)
+* Replica: four load fingers, carries 4 (IC1 + 4 uA), 0.4 of each load; the same 2.4 um
+* finger as the loads, since the kit's corner Vth has a 1/W term in each drawn finger's width
 XMLR VDD VDD REP REP sky130_fd_pr__nfet_01v8_lvt W=9.6 L=0.25 nf=4 ad=1.74 as=1.74 pd=13.5 ps=13.5
-* Replica's well junction left out: REP is a DC node, and the kit's pw2dn model (series
-* resistance ~1e-10 ohm at these areas) breaks KCL by ~0.5 uA at a node this high in impedance
 
 * IC2 MIRROR: tail = 20 IC2
 * Diode: 3 fingers 5/0.5; Vgs ~0.65 V at 60.8 uA
@@ -63,10 +57,10 @@ XMP2 OUTN VG VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=10 ad=6.38 as=6.38 p
 * FIXED CURRENTS FROM IB, 2 uA a finger
 * Bias diode: five 2/1 fingers at 10 uA
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7
-* Replica extra: eight fingers, 16 uA, so each load carries 10 IC1 + 40 uA; W 16 shares
-* the bias diode's bin (W=4 read 8 % high at ff_cold)
+* Replica extra: eight fingers, 16 uA, so each load carries 10 IC1 + 40 uA; 2 um fingers
+* as in the bias diode, which share its corner Vth (a W=4 device read 8 % high at ff_cold)
 XMXR RX IB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ad=2.61 as=2.61 pd=20.6 ps=20.6
-* Drop: diode from REP, 16 uA, own p-well (body to RX, no well capacitor: a DC node);
+* Drop: diode from REP, 16 uA, own p-well (body to RX);
 * holds RX near the bias diode's 0.7 V, not REP's 1.2 V (XMXR read +5 % at 1.2 V)
 XMXC REP REP RX RX sky130_fd_pr__nfet_01v8_lvt W=16 L=0.25 nf=4 ad=2.9 as=2.9 pd=21.5 ps=21.5
 * Tail extra: 40 fingers, 80 uA, 40 uA a side; code-0 pair at 76 uA, law +/-10.5 dB a stage
@@ -90,12 +84,6 @@ XMCC Y VDD sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 * its own p-well (body to VG) drop only ~0.55 V, so Y rests at CX (W 4, body to VSS: 0.8 V,
 * Y 0.22 V above CX, 4 mV of offset, -7 % of load current)
 XMF VDD Y VG VG sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=4 ad=4.35 as=4.35 pd=31.5 ps=31.5
-* Well: 7.5 x 5 um, junction as a capacitor, as for the loads
-CDWF VG VDD {0.77*38e-12*sw_pw_dnw_cj + 0.82*25*3.743e-16*sw_pw_dnw_cj/3.824e-4}
 XMB2 VG IB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=20 ad=6.09 as=6.09 pd=48.1 ps=48.1
 
-* wire load
-C1 OUTP VSS 5f
-C2 OUTN VSS 5f
-C3 TAIL VSS 5f
 .ends vga_stage

@@ -83,6 +83,12 @@ build/gainlaw_tt.csv and prints the worst deviation from the fitted line.
 `make testmode` raises TEST and prints each of the twelve half-step readings. Add
 `CORNER=ss_hot` (or ss_hot_rlow, ss_cold, ff_cold) to run another corner.
 
+A bench deck can also be run by hand. `signoff sim signoff/ormtia.toml BENCH --corner tt`
+writes the full deck (corner models, parameters and cells) to
+build/signoff/ormtia/spec/BENCH/tt/run.sp, with the `.spiceinit` that it needs in
+build/signoff/ormtia/spice/. Plain ngspice must read that `.spiceinit` too: without
+`set ngbehavior=hsa` the slow corners stop at 85 C on a negative Vsat in gain_ctrl.
+
 `make test` is what CI runs: the sequencer's lint, the measurement scripts' unit tests,
 then `signoff run signoff/ormtia.toml`, then the pending list. `signoff` is the project's
 sign-off tool and is needed: only a last line of SIGNOFF PASS is signed off. Until every

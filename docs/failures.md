@@ -171,3 +171,47 @@ them. The current figures are in the datasheet.
   ss_cold. Pair W/L 48 (M = 2) adds ~37 % to the load at the AGC code (still ~16 % margin), but
   also 3 dB a stage at code 0 (THD) and at code 44 (test step, err_db). A faster CMFB cannot
   follow a 0.5 ns edge and keep its overshoot at code 63 under 20 %.
+
+## vga_stage, review of the first cut
+
+The figures in these entries come from `signoff sim` runs of the named benches on the
+schematic on 2026-12-23.
+
+- IC1 sinks as 20/1 (ten 2/1 fingers) against an 8/4 diode: the two lengths copy at 0.74-0.81
+  of the nominal 10, so at code 0 the PMOS sources had nothing left to give and were cut off
+  (0.24 % of the load current at tt); the loads ran 13 % short at code 0 and the common-mode
+  loop was open for codes 0-12 (vga_stage_op). Fix: diode, replica sinks and output sinks all
+  of one 4/2 finger, sinks at 12 IC1; the PMOS sources then keep 10 IC2 + 2 IC1, 26 % of the
+  load at code 0, and every load is within +/-2.3 % at codes 0-63 at the five corners.
+- The common-mode step read 0 % overshoot at code 0 with the loop open, because the figure was
+  clamped at 0. Fix: no clamp; the overshoot is taken after the return passes half the peak,
+  and a residual 1 us after the step shows the loop alive (3 % of the peak at code 0, tt).
+- The CMFB compensation and the tail-gate hold were MOS capacitors in depletion at a fifth and
+  a half of their stated values. Fix: MIM capacitors, 0.30 pF and 2.48 pF; the CMFB's overshoot
+  at code 63 is 13.5-14.0 % over the five corners.
+
+## VGA offset over mismatch
+
+- First cut, 30 mismatch samples at tt (typ): eye height held (152-167 mV) but the least load
+  current under data fell to 6.6 % of its mean, and 7 samples were under 20 %. The load margin
+  followed the output offset sample by sample (-41 to +34 mV): each stage's offset, amplified,
+  splits stage 2's diode loads. Twice the device area would cut the offset only by 1.4.
+  Fix: a slow offset loop around the VGA (vga_offset), planned and reviewed before it was
+  built; with it the same samples give 31.5 % or more.
+- The loop's first reference diode was a regular-Vt PMOS at 40 uA: it needs ~1.5 V of Vsg, so
+  VR sat at 0.26 V and the integrator railed. Fix: lvt PMOS, 32/1, VR ~VDD - 0.68 V.
+- Sense pair and mirror at L 2 and 4: the OTA's gain was ~40, so the loop left 13 % of a step
+  at code 32 (loop gain ~8). Fix: L 8 for both; 8.6 % at code 32, 3.3 % at code 48, 1.4 % at 63.
+- Sense tail as three 0.42/20 NMOS in series: the operating point failed at ss_cold (gmin and
+  source stepping both failed) with the loop open or closed; any other size solved. Fix: four
+  0.5/16 in series.
+- Integrating capacitor to VSS: the review showed supply ripple above the loop's band would
+  reach the output differentially, since VR follows VDD. Fix: the capacitor goes to VDD.
+
+## Test mode at ss_cold
+
+- Cause of the 0.9 dB error at ss_cold (testmode, tt and ss_cold, before the dcoc repairs):
+  codes 8-32 read ~0.5 dB low and code 44 0.9 dB. With the mean-current loop running, the
+  1 MHz reference rose 3 % (0.26 dB) over its loop-off value, from the loop's closed-loop
+  peaking between 0.3 and 1 MHz; the test current was 2.1 % low at IPD = 1.2 V (0.18 dB); the
+  rest came at code 44 alone.
