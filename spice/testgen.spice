@@ -13,11 +13,11 @@ XI2N EN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 
 * IB diode and copy: 10 uA; L 4 for ro and matching
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
 XMN1 PD IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
-* PMOS diode: 10 uA; lvt and wide for Vov ~0.15 V, so the source stays saturated
-XMPD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4
-* Source: two units of the diode, 20 uA; Vsd >= 0.45 V with IOUT at 1.2 V
-XMPO1 S PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4
-XMPO2 S PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4
+* PMOS diode: 10 uA; lvt, W/L 4 for Vov ~0.15 V, so the source stays saturated; L 8 for CLM and matching
+XMPD PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=8 nf=4 ad=5.8 as=5.8 pd=37.4 ps=37.4
+* Source: two units of the diode, 20 uA; Vsd >= 0.45 V with IOUT at 1.2 V, -1.3 to +0.9 % over corners
+XMPO1 S PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=8 nf=4 ad=5.8 as=5.8 pd=37.4 ps=37.4
+XMPO2 S PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=8 nf=4 ad=5.8 as=5.8 pd=37.4 ps=37.4
 
 * STEERING
 * To IOUT when TEST_EN = 1: triode, ~10 mV drop at 20 uA

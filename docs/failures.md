@@ -215,3 +215,6 @@ schematic on 2026-12-23.
   1 MHz reference rose 3 % (0.26 dB) over its loop-off value, from the loop's closed-loop
   peaking between 0.3 and 1 MHz; the test current was 2.1 % low at IPD = 1.2 V (0.18 dB); the
   rest came at code 44 alone.
+- The test current read -2.1 % at IPD = 1.2 V at ss_cold (testgen_i): channel-length
+  modulation of the 16/4 PMOS mirror. Fix: 32/8 units (same W/L); -1.27 % at ss_cold, +0.89 %
+  at worst the other way (ff_cold, 0.9 V).
