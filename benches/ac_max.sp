@@ -2,12 +2,15 @@ ormtia transimpedance and bandwidth at maximum gain
 * Code 63, dark, DC_EN = 1, TEST_EN = 0. Transimpedance at 1 MHz, -3 dB from it.
 * The mean-current loop runs in the dark on its standing current: its closed-loop
 * peaking below 1 MHz (lf_peaking_db) shows its phase margin.
-* Then +10 uA into IPD with DC_EN = 0: the output must rise with light.
-.param code=63 test_en=0 dc_en=1 ilight=0
+* Then, with DC_EN = 0, the in-phase part of the 1 MHz response to 10 uA of light: the
+* output must rise with light. A DC step would read only the residual of the VGA's offset
+* loop, which nulls any steady difference; at 1 MHz that loop and the mean-current loop are
+* out of the way.
+.param code=63 test_en=0 dc_en=1
 .include ../spice/ormtia_afe.spice
 .include chain.inc
 .include codes.inc
-Ipd 0 pd dc {ilight} ac 1
+Ipd 0 pd dc 0 ac 1
 
 .control
 ac dec 40 1e3 1e10
@@ -29,14 +32,8 @@ echo "lf_peaking_db = $&lf_peaking_db"
 
 alterparam dc_en = 0
 reset
-op
-let dark_mv = 1e3 * (v(outp) - v(outn))
-set dark = "$&dark_mv"
-alterparam ilight = 10u
-reset
-op
-let lit = v(outp) - v(outn)
-let light_step_mv = 1e3 * lit - ($dark)
+ac lin 1 1e6 1e6
+let light_step_mv = 1e3 * 10u * real(v(outp) - v(outn))
 echo "light_step_mv = $&light_step_mv"
 .endc
 .end
