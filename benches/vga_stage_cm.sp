@@ -2,7 +2,7 @@ vga_stage common-mode loop step response
 * stage 1 alone, inputs at 1.1 V, outputs loaded by stage 2's input (a second stage) and wiring
 * a 4 uA step (1 ns edge) into each output at 20 ns moves the common mode; the CMFB pulls it back
 * figures per code 0, 32, 63: the peak excursion in mV; overshoot of its return past the
-* rest level in % of the peak; the error left 1 us after the step in % of the peak (near 0
+* level it settles to (at 1.19 us) in % of the peak; the error left 1 us after the step in % of the peak (near 0
 * for a live loop, 100 for a dead one); the time from the step until the common mode stays
 * within 10 % of its peak excursion, in ns
 .include ../spice/vga_stage.spice
@@ -36,7 +36,7 @@ foreach c 0 32 63
   let half = v0 + 0.5*pk
   meas tran thalf when vc = half fall=1
   meas tran vmin min vc from=$&thalf to=1190n
-  let os = 100*(v0 - vmin)/pk
+  let os = 100*(vend - vmin)/pk
   let rs = 100*(vres - v0)/pk
   let band = 0.1*pk
   let hi = v0 + band
