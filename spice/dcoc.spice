@@ -1,76 +1,119 @@
-* dcoc: mean photocurrent cancellation, a gm-C integrator of INP - INN driving a linear sink
-* INP (REF) and INN (tia OUT) in, ~1.1 V; ISINK (IPD): 10 uA sourced, 0-260 uA sunk; DC_EN in, 0/VDD
-* IB: 10 uA sourced in by the bias block; ~45 uA from VDD
-* The sink is a regulated V-I converter, Isink = (VC - ~0.12 V)/RS, so the loop's unity gain stays
-* in 20-100 kHz from 5 to 200 uA. A standing 10 uA source lets it correct either way in the dark.
+* dcoc: mean photocurrent cancellation, a gm-C integrator of INP - INN driving a degenerated sink
+* INP (REF) and INN (tia OUT) in, 1.05-1.2 V; ISINK (IPD): 10 uA sourced, 0-260 uA sunk; DC_EN in, 0/VDD
+* IB: 10 uA sourced in by the bias block; ~37 uA from VDD at tt, 10 uA of it the standing current
+* VC drives a source-degenerated lvt sink (~2.1 kohm): 0.17 mS at the dark 10 uA, 0.44 mS at 260 uA.
+* The integrator's tail comes from a constant-gm reference, so its gm follows a resistor, and the
+* loop's unity gain stays within 20-100 kHz from 5 to 250 uA. A standing 10 uA source lets the loop
+* correct either way in the dark. An overload (tia OUT below 0.6-0.68 V) holds VC for 0.2-0.5 us.
+* Ratioed mirrors are equal unit instances: the kit's models give a narrow single finger up to
+* 2.5x the current per um of a multi-finger device of the same finger width.
 * Junction areas: ad=as=0.29*W*(nf+1)/(2*nf), pd=ps=(nf+1)*(W/nf+0.29)
 .subckt dcoc VDD VSS INP INN DC_EN ISINK IB
-* DC_EN buffer
+* DC_EN INVERTER
+* Pull-down 4/0.15: its noise on ENB reaches IPD through the standing switch
 XIP ENB DC_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIN ENB DC_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIN ENB DC_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
 
 * BIAS
-* IB diode: 10 uA; L 4 for matching
-XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
-* Integrator tail: 1/4 of IB, 2.5 uA
-XMT1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* V-I tail reference: 10 uA into the PMOS diode
-XMT2 PB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
-XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
+* IB diode: four 2/4 units, 2.5 uA each; L 4 for matching
+XMBA IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBC IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBD IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Standing reference: four units, 10 uA into the PMOS diode
+XMT2A PB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2B PB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2C PB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2D PB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS diode: twin of XMST, Vsg 0.92-1.05 V
+XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+
+* CONSTANT-GM REFERENCE
+* Mirror: lvt 4/4, 1:1
+XMPA BETA_P BETA_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPC BETA_N BETA_P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Diode: W/L 16, as the pair, at 2.1-3.8 uA
+XMNA BETA_N BETA_N VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+* K = 4: four copies of XMNA
+XMNKA BETA_P BETA_N BETA_R VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+XMNKB BETA_P BETA_N BETA_R VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+XMNKC BETA_P BETA_N BETA_R VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+XMNKD BETA_P BETA_N BETA_R VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+* RB: ~19 kohm (16-22 over corners); gm of XMNA ~ ln(4)/RB
+XRB BETA_R VSS VSS sky130_fd_pr__res_high_po W=0.35 L=18
+* Start-up: ~0.1 uA into the diode, no zero-current state
+XMSU BETA_N PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Tail: three copies of XMNA, 6.1-11.5 uA
+XMT1A TAIL BETA_N VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+XMT1B TAIL BETA_N VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+XMT1C TAIL BETA_N VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 
 * INTEGRATOR
-* Input resistors: ~100 kohm hide the pair's gate from the tia output above ~3 MHz
-XRI1 INP GP VSS sky130_fd_pr__res_high_po W=0.35 L=100
-XRI2 INN GN VSS sky130_fd_pr__res_high_po W=0.35 L=100
-* Pair: weak inversion, gm ~35 uS at 1.25 uA a side; equal, 192 um2 each, since its offset is stage 1's
-XM1 D1 GP TAIL VSS sky130_fd_pr__nfet_01v8 W=48 L=4 nf=12 ad=7.54 as=7.54 pd=55.8 ps=55.8
-XM2 D2 GN TAIL VSS sky130_fd_pr__nfet_01v8 W=48 L=4 nf=12 ad=7.54 as=7.54 pd=55.8 ps=55.8
-* lvt PMOS diodes (regular Vt needs ~1.2 V); outputs at 1/2, so the integrator's gm is ~17 uS
-* Mirrors: L 8 and 32 um2 a device; at L 4 they set ~2 mV of the loop's input offset
-XMP1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-XMP1O VC D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-XMP2O D3 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3 D3 D3 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3O VC D3 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Integrating cap: lvt PMOS to VDD, inverted over the whole 0-1 V of VC; ~17 pF
-XCI VDD VC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=20 nf=4 ad=18.1 as=18.1 pd=126 ps=126
-* Reset: discharges VC when DC_EN = 0
+* INN resistor: ~11 kohm, hides the pair from tia OUT
+* (none on INP: REF's 20 pF takes the pair's charge)
+XRI2 INN GN VSS sky130_fd_pr__res_high_po W=0.35 L=10
+* Pair: weak inversion, gm 84-108 uS; 256 um2 for 1/f
+XM1 D1 INP TAIL VSS sky130_fd_pr__nfet_01v8 W=64 L=4 nf=4 ad=11.6 as=11.6 pd=81.45 ps=81.45
+XM2 D2 GN TAIL VSS sky130_fd_pr__nfet_01v8 W=64 L=4 nf=4 ad=11.6 as=11.6 pd=81.45 ps=81.45
+* Mirror diodes: five 4/16 units a side, Vov ~0.3 V
+XMP1A D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1B D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1C D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1D D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1E D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2A D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2B D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2C D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2D D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2E D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Outputs: one unit each, gm 17-22 uS at 0.6-1.1 uA
+XMP1O VC D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2O D3 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Turn-round: 2/20, Vdsat <= 0.33 V under the dark VC (>= 0.43 V)
+XMN3 D3 D3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN3O VC D3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Integrating cap: stacked MIMs, VC to VSS, so VC starts at rest
+* 12.6 pF (11.2 cap low, 14.1 cap high), any bias
+XCI1 VC VSS sky130_fd_pr__cap_mim_m3_1 W=56 L=56 MF=1
+XCI2 VC VSS sky130_fd_pr__cap_mim_m3_2 W=56 L=56 MF=1
+* Reset when DC_EN = 0
 XSW1 VC ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* V-I CONVERTER
-* Tail: 10 uA
-XMPT PS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
-* Pair: lvt for headroom; MA1/MA2 = 32/1 in weak inversion leaves VS ~0.12 V under VC, a dead
-* zone above the integrator's low rail (~60 mV), so a resting VC sinks nothing
-XMA1 E1 VC PS VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=16 ad=4.93 as=4.93 pd=38.9 ps=38.9
-XMA2 E2 VS PS VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Loads and turn-arounds: 2/2 NMOS and 4/2 lvt PMOS at ~5 uA, L 2 for matching of the
-* 1:1 copies that set the sink gate; small, so the V-I pole stays set by XCG
-XMD1 E1 E1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1 SG E1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD2 E2 E2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO2 E3 E2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD E3 E3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPO SG E3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Sink: W/L 40/0.5, Vds >= 0.3 V at 250 uA; regular Vt for < 10 nA off
-XMS ISINK SG VS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=6.52 as=6.52 pd=47.6 ps=47.6
-* RS: ~3.0 kohm, 0.75 V at 250 uA; sets the sink's transconductance, 1/RS
-XRS VS VSS VSS sky130_fd_pr__res_high_po W=2 L=17.2
-* Sink gate cap: ~2 pF keeps the V-I loop's pole well above f_u in the dark, where MS runs at
-* 10 uA (loop phase margin ~84 deg), and still filters most of its amplifier's noise out of
-* the band; 10 and 20 pF put that pole at 2-5 f_u and the chain peaked 1.6-2.7 dB below 1 MHz
-XCG VDD SG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-* Off: sink gate to VSS when DC_EN = 0
-XSW2 SG ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* OVERLOAD HOLD
+* Detector: off below GN = 0.59-0.68 V
+XMDI OVERLOAD GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Detector load: ~0.6 uA
+XMDP OVERLOAD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Release: pulled low at once, back up through ~0.13 uA
+* in 0.2-0.5 us, after the pair has recovered
+XMD2 RELEASE OVERLOAD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDR RELEASE PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Equalizers: D1 to D2, both outputs equal, VC held
+XMEQ D1 RELEASE D2 VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
+* Hold: RELEASE inverted, for the NMOS equalizer
+* (the PMOS one has ~0.1 V of overdrive at ss_cold)
+XIEP HOLD RELEASE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIEN HOLD RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMEQN D1 HOLD D2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+
+* SINK
+* Sink: lvt, Vgs <= 0.73 V at 260 uA, so VC <= 1.32 V; ~1.1 nA off (ss_hot)
+XMS ISINK VC VS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2
+* RS: ~2.1 kohm (1.8-2.4), 0.47-0.62 V at 260 uA
+XRS VS VSS VSS sky130_fd_pr__res_high_po W=2 L=11.5
 
 * STANDING SOURCE
-* 10 uA into ISINK, a copy of the PMOS diode; covers ~3 sigma of the tia's dark trip-point mismatch
-XMST ST PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
-* Switch: regular Vt, off leak in pA when DC_EN = 0
-XSST ISINK ENB ST VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Filter: ~1 Mohm, corner ~37 kHz, bias noise kept out of IPD
+XRF PB PB_FILTERED VSS sky130_fd_pr__res_high_po W=0.35 L=1000
+* Filter cap: lvt PMOS at Vsg 0.92-1.05 V, inverted; 4.2-4.3 pF at every corner
+XCF VDD PB_FILTERED VDD VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=20 nf=2 ad=6.525 as=6.525 pd=45.87 ps=45.87
+* Source: 10 uA, saturated to IPD = 1.2 V at VDD = 1.71 V; L 8 for ro
+XMST ST PB_FILTERED VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+* Switch: regular Vt, body to source, <= 40 mV at 10 uA; small,
+* since its gate charge loads IPD (40/0.5 cost 8 % of bandwidth)
+XSST ISINK ENB ST ST sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
 
 * wire load
 CWC VC VSS 2f
-CWG SG VSS 5f
+CWG GN VSS 2f
 .ends dcoc
