@@ -15,7 +15,7 @@ DRAWN     := vga_stage gain_ctrl
 EXTRACTED := vga_stage_ac gain_ctrl_k ac_max gainlaw
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ gainlaw testmode test lint unit cosim layout extract clean
+.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings clean
 
 all: cosim
 
@@ -48,6 +48,15 @@ extract: layout
 	  BEGIN {printf "%-28s %14s %14s\n", "row ($(CORNER))", "schematic", "extracted"} \
 	  {printf "%-28s %14s %14s %s\n", $$1, schematic[$$1], $$3, $$4}' \
 	  build/extract/schematic/spec/values.csv build/extract/layout/spec/values.csv
+
+# CORNER CROSSINGS, run once outside CI before the corners close
+CROSSINGS        := ss_cold_vhigh,ff_hot_vlow,ss_rclow,ff_rchigh,ss_hot_rclow
+CROSSING_BENCHES := bias_copy dac_sign gain_ctrl_k tia_ac testgen_i vga_stage_op vga_stage_cm \
+                    vga_stage_ac outbuf_ac vga_offset_loop dcoc_loop ac_max
+
+crossings: layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+	  --out build/crossings/all
 
 lint:
 	verilator --lint-only -Wall $(RTL)
