@@ -6,7 +6,8 @@ two-stage dB-linear VGA scales it by a 6-bit gain word, and a source-follower bu
 the next stage. The gain in dB is a straight line in the code, so the chip's AGC loop
 settles at one rate for any received optical power. The law comes from a squarer-based
 gain core, f(u) = (1 + u + k u^2/2)/(1 - u + k u^2/2) with k = 0.55, steered by a signed
-current DAC. A switched 20 uA test current and a SystemVerilog sequencer let the chip
+current DAC. A slow loop cancels the mean photocurrent at the input, and another nulls the
+VGA's own offset between the stages. A switched 20 uA test current and a SystemVerilog sequencer let the chip
 measure its own gain at four codes.
 
 ```
@@ -18,7 +19,8 @@ measure its own gain at four codes.
                             squarer, k = 0.55        |    |
  PD 0.5 pF + 50 ohm                                  v    v
  IPD --+-->[tia]-----------TIA--INN->[vga_stage 1]-->[vga_stage 2]-->[outbuf]--> OUTP/OUTN
-       |   [tia_ref]--RC--REF--INP->                                  (SF)      200 fF each
+       |   [tia_ref]--RC--REF--INP->       ^               |          (SF)      200 fF each
+       |                                   +--[vga_offset]--+  nulls the VGA's own offset
        +<-- [dcoc]    sinks the mean photocurrent (DC_EN)
        +<-- [testgen] 20 uA into IPD (TEST_EN)
  CLK, RST_N, TEST, AGC_CODE[5:0] --> [ormtia_seq] --> CODE[5:0], TEST_EN, DC_EN, STEP, STEP_ID, BUSY, DONE
@@ -44,27 +46,29 @@ measure its own gain at four codes.
 
 ## Results
 
-All figures are from the `signoff run signoff/ormtia.toml` of 2026-12-22 (signoff 1.6c, ngspice 45, sky130A), on the schematic at the five corners; none is from an extracted layout or the model yet.
+All figures are from the CI run (`bash .ci/run`, which runs `signoff run` on every
+configuration in signoff/) in a clean clone of commit 7b1a647 on 2026-12-23 (signoff 1.6c,
+ngspice 45, sky130A), at the five corners, with vga_stage and gain_ctrl simulated from their
+extracted layouts and the other blocks from their schematics. The datasheet has the rest.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| max-gain transimpedance, code 63 | >= 66 dBohm | 77.5 dBohm | 75.5 dBohm (ss_hot_rlow) | met, schematic |
-| -3 dB bandwidth, code 63 | >= 250 MHz | 873 MHz | 670 MHz (ss_hot_rlow) | met, schematic |
-| gain within +/-1.5 dB of a line | >= 30 dB | 42.4 dB | 42.3 dB (ss_cold) | met |
-| input-referred noise, 10 kHz-250 MHz | <= 250 nA | 166 nA | 222 nA (ss_hot_rlow) | met |
-| THD, code 0, 100 uA p-p at 50 MHz | <= -30 dBc | -39.7 dBc | -35.0 dBc (ff_cold) | met |
-| test-mode reading against AC gain | <= 1 dB | 0.52 dB | 0.92 dB (ss_cold) | met |
-| supply current, worst code | <= 11 mA | 6.97 mA | (tt only) | met |
+| max-gain transimpedance, code 63 | >= 66 dBohm | 78.6 dBohm | 76.7 dBohm (ss_hot_rlow) | met, extracted core |
+| -3 dB bandwidth, code 63 | >= 250 MHz | 588 MHz | 454 MHz (ss_hot_rlow) | met, extracted core |
+| gain within +/-1.5 dB of a line | >= 30 dB | 45.6 dB | 45.6 dB (tt) | met |
+| input-referred noise, 10 kHz-250 MHz | <= 250 nA | 139 nA | 196 nA (ss_hot_rlow) | met |
+| THD, code 0, 100 uA p-p at 50 MHz | <= -30 dBc | -39.1 dBc | -34.5 dBc (ff_cold) | met |
+| test-mode reading against AC gain | <= 1 dB | 0.29 dB | 0.53 dB (ss_cold) | met |
+| supply current, worst code | <= 11 mA | 8.27 mA | (tt only) | met |
+| PRBS7 eye height at the AGC code | >= 140 mV (tt), >= 100 mV | 163 mV | 151 mV (ff_cold) | met |
+| power-up, to within 10 mV | <= 500 us | 124 us | 151 us (ss_cold) | met |
 | model against transistors, code 32 | <= 0.5 dB | | | not built |
-| sequencer bench and routed flow | | | | not built |
-| stretch: dB-linear range | >= 45 dB | 42.4 dB | 42.3 dB (ss_cold) | missed (stretch) |
-| stretch: slope against typical | +/-15 % | 0.694 dB/code | +1.5 %, -0 % | met (stretch) |
-| output offset, code 63, DC_EN = 0 | reported | -115.6 to +108.9 mV (mean +/- 3 sigma, 30 samples) | | reported |
+| sequencer bench, reset test and routed flow | | | | not built |
+| stretch: dB-linear range | >= 45 dB | 45.6 dB | 45.6 dB (tt) | met (stretch) |
+| stretch: slope against typical | +/-15 % | 0.772 dB/code | +2.4 %, -0.6 % | met (stretch) |
 
-At the code an AGC settles to (45 to 50) the PRBS7 eye is 155 mV high at worst (ff_cold) out
-of a 179-193 mV swing, and 2.5 ns wide. The project's own rows (the design review's runs,
-stability and start-up of each loop) are listed with their figures in the review table and
-the datasheet. What is still open is in signoff/pending.
+vga_stage (4927 um2) and gain_ctrl (6284 um2) pass DRC with no error and match LVS. What is
+still open is in signoff/pending.
 
 ## Set-up
 
@@ -83,6 +87,12 @@ build/gainlaw_tt.csv and prints the worst deviation from the fitted line.
 `make testmode` raises TEST and prints each of the twelve half-step readings. Add
 `CORNER=ss_hot` (or ss_hot_rlow, ss_cold, ff_cold) to run another corner.
 
+`make layout` draws the core (vga_stage and gain_ctrl, Magic scripts in layout/) into
+build/layout. `make extract` runs DRC and LVS on it and prints the core's rows (vga_stage_ac,
+gain_ctrl_k, ac_max, gainlaw) from the schematic and from the extracted netlist side by side,
+at CORNER. `make crossings` runs each block's shortest bench at the corner crossings that the
+sign-off corners leave out (once, outside CI).
+
 A bench deck can also be run by hand. `signoff sim signoff/ormtia.toml BENCH --corner tt`
 writes the full deck (corner models, parameters and cells) to
 build/signoff/ormtia/spec/BENCH/tt/run.sp, with the `.spiceinit` that it needs in
@@ -90,7 +100,8 @@ build/signoff/ormtia/spice/. Plain ngspice must read that `.spiceinit` too: with
 `set ngbehavior=hsa` the slow corners stop at 85 C on a negative Vsat in gain_ctrl.
 
 `make test` is what CI runs: the sequencer's lint, the measurement scripts' unit tests,
-then `signoff run signoff/ormtia.toml`, then the pending list. `signoff` is the project's
+the core's layouts (`make layout`), then `signoff run` on every configuration in signoff/,
+then the pending list. `signoff` is the project's
 sign-off tool and is needed: only a last line of SIGNOFF PASS is signed off. Until every
 row is built, the run ends SIGNOFF OPEN, and signoff/pending says what is still open and
 why.
@@ -101,7 +112,8 @@ why.
 |---|---|
 | spice/ | one subcircuit a file; ormtia_afe.spice wires them |
 | benches/ | ngspice decks, one a bench, and measure.py, which computes the eye, THD, gain-law and noise-share figures |
+| layout/ | one Magic script a drawn cell (vga_stage, gain_ctrl) |
 | rtl/, tb/ | the test sequencer and its d_cosim wrapper |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the chain, and each drawn cell), the locked limits and the pending list |
 | doc/, docs/ | the design review, the review table, the datasheet and the design failures |
-| tests/ | unit tests of the measurements, and the PRBS7 stimulus in tests/cases |
+| tests/ | unit tests of the measurements, the PRBS7 stimulus in tests/cases, planted faults in tests/faults |

@@ -218,3 +218,87 @@ schematic on 2026-12-23.
 - The test current read -2.1 % at IPD = 1.2 V at ss_cold (testgen_i): channel-length
   modulation of the 16/4 PMOS mirror. Fix: 32/8 units (same W/L); -1.27 % at ss_cold, +0.89 %
   at worst the other way (ff_cold, 0.9 V).
+
+## dcoc (fourth cut: review repairs)
+
+Figures from signoff sim runs of the named bench, or from scratch decks with the same corner
+headers (marked scratch), made on 2026-12-23.
+
+- V-I converter kept, with a lvt sink and lower RS (scratch loop and noise decks, v2): E4's headroom
+  was met, but the V-I amplifier (follower, mirrors, bias sink) made 23 nA of the loop's 55 nA of
+  noise at tt: its current noise reaches the sink amplified by 1 + 1/(gm RS) ~ 2.8 within the V-I
+  loop's ~3 MHz bandwidth, and the follower's drain current enters VS at every frequency. The sink's
+  own degenerated noise at the dark 10 uA (~28 nA) is a floor either way. Fix: no V-I loop; VC drives
+  a degenerated lvt sink directly (transconductance 0.17 mS dark, 0.44 mS at 260 uA).
+- A closed-loop inversion, T = H/(H0 - H) with H = Isink/VC, read 79/62 deg of V-I phase margin
+  where a Middlebrook injection and an LC break at the sink gate both gave 88/81 deg (scratch, tt):
+  feed-through and IPD's own AC voltage spoil H at MHz. Dropped with the V-I loop.
+- Direct drive with a constant-current integrator tail: f_u at 5 uA spread 13.7-39 kHz over the
+  corners (weak-inversion gm ~ 1/T, and the sink's transconductance at 15 uA too), against 20-100
+  kHz (scratch, dcoc_loop copies). Fix: the tail from a beta-multiplier (constant gm, ~ln4/RB);
+  dcoc_loop f_u at 5 uA now 28-45 kHz, at 200 uA 55-80 kHz.
+- Ratioed mirrors drawn as one multi-finger diode (W = 0.5 N, nf = N) against a single 0.5 um
+  output gave 1:8.3 for a nominal 1:14, and NMOS 4.2/10 against 0.42/1 gave 3.9 for 10 (scratch,
+  tt): the kit's models treat a narrow single finger differently from fingers of a wide device.
+  Fix: every ratio is built of equal unit instances (five 4/16 PMOS units a diode).
+- Integrator output NMOS 1/20 at 0.75 uA went into triode under the dark VC (0.44 V) at ss_hot_rlow
+  and left 2.7 mV of dark residual (scratch dcoc_loop). Fix: 2/20 (Vdsat <= 0.33 V); 0.86 mV.
+- Standing source 8/4 with a 5/0.5 switch: 9.54 uA at ss_cold (IPD held at 1.2 V); the switch
+  dropped 70-140 mV. Fix: 16/8 twins and a 40/0.5 switch with its body on its source; 9.80-10.05 uA.
+  A lvt switch leaked 22 nA with DC_EN = 0 at ss_hot (limit 10 nA).
+- Overload (1 mA, 100 ns, code 63): a series device in the integrator tail gated by the tia output
+  froze the integrator, but switching the tail kicked REF by ~3 mV through the pair's gate
+  capacitance, and the NMOS turn-round recovered ~0.4 us after the PMOS side, so VC still rose
+  5-16 mV after the pulse (scratch overload deck). A PMOS equalizer D1-D2 gated by the tia side
+  released too early (the tia output's last 0.2 V takes ~40 ns), and input RC filters made it worse.
+  Fix: a detector on GN, a release node with fast attack and ~0.3 us release, and equalizers D1-D2
+  (PMOS plus NMOS; the PMOS alone had ~0.1 V of overdrive at ss_cold and left 5 mV on VC there).
+  Now 0.4-2.2 mV on VC and the output within 10 mV at the pulse's end at every corner.
+- Noise of the DC_EN inverter's 0.5 um pull-down (3-5 nA) reached IPD through the standing
+  switch's gate. Fix: 4/0.15.
+- Standing switch 40/0.5 (chosen for its drop) took the chain's bandwidth at tt from 754 to
+  694 MHz (scratch ac_max deck): a switch in triode puts its whole gate charge on IPD. Fix: 6/0.15
+  with its body on its source (<= 40 mV at 10 uA); the new dcoc costs ~4 % of bandwidth against
+  the first cut (754 against 786 MHz at tt), from the wider sink.
+
+## gain_ctrl layout
+
+- pfet fingers a half grid step off (drc, no corner). First build of layout/gain_ctrl.tcl:
+  1040 licon.2 and mcon.2 spacing errors and 160 poly.4 (poly to diffusion) in the output
+  mirror rows, all on the z strips shared by a 5/1 mirror finger and a 5/0.5 cascode finger.
+  Cause: the generator centres its bounding box, poly head included, so a finger with only a
+  top or only a bottom gate contact has its gate 0.1775 um off the cell origin for the pfet;
+  the generator rounds that to 0.18 on its 5 nm grid, the script placed by 0.1775 rounded the
+  other way, and the two cells' contact arrays on one strip fell 5 nm apart. Fix: offset 0.18
+  for the pfet, 0.155 (exact) for the nfet, read from the generated cells.
+- Dummy gate ties 0.05 um from the gate pad (drc m1.2, no corner). The tie from a dummy's
+  gate pad to its own strip was drawn on the side away from the pad (side given as the
+  dummy's place in the row, not the pad's place from the strip). Fix: pad_tie takes the side
+  on which the pad lies; 8 KLayout and 56 Magic m1.2 errors gone.
+- m3 under the m4 lane vias too small (drc m3.6, no corner). The via2 + via3 stacks that
+  take XNC's drains (pc) down to the m4 lane left 0.14 um2 of m3. Fix: a 0.6 x 0.6 m3 pad at
+  each stack.
+
+## vga_stage layout
+
+- Pair gate left floating (lvs, `signoff extract signoff/vga_stage.toml vga_stage`): the layout
+  had one more nfet_01v8_lvt (TAIL to OUTN) with a gate net of its own. Cause: the bottom INP
+  track ran to finger 15, the last A finger on top; below, A's last finger is 16. Fix: both INP
+  tracks run to finger 16.
+- Old drawing loaded under the new (drc 42 items, lvs VDD shorted to OUTP and OUTN, after a
+  rebuild): `writeall force` had left vga_stage.mag in build/layout; the next run's
+  `load vga_stage` read it back and painted the new wells over the old. Fix: the script
+  writes only the GDS (subcells inside it), never .mag; the stale .mag files were removed.
+- m2 notch at the second OUTP load half (drc met2.2 / KLayout m2.2, tt layout): the m3 stub's
+  via2 pad stood 0.08 um from the well-ring via1 pad on the same 0.3 um track, leaving a notch
+  0.01-0.04 um deep. Fix: stub moved to x = 110.0, clear of the ring via.
+- OUTP and OUTN well junctions unequal (design, seen in the junction estimate at tt): with the
+  loads as [A][B B][A] in three wells, the kit's pw2dn capacitance came to 23.7 fF on OUTP (two
+  wells, more sidewall) against 19.3 fF on OUTN. Fix: four wells of one size, [A][B][B][A];
+  both now 23.7 fF at tt. Cost: 1.65 um more deep n-well width, ~4 fF more on OUTN.
+- Probe twins of the loads written as one nf instance (W = 24, nf = 10) read the extracted
+  stage's load current +6.6 % at ss_hot (vga_stage_op): the kit's corner Vth shift has a 1/W term
+  in the instance's width, which is one 2.4 um finger in the extracted netlist. Fix: twins drawn
+  finger by finger (benches/twins.inc); every load row then holds on the extracted stage.
+- The extracted core costs 22-27 % of the chain's bandwidth (ac_max, tt 754 to 553 MHz, against
+  ~15 % expected): ~72 fF of wiring on each output and 116 fF on TAIL. Not repaired; listed.
