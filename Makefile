@@ -15,7 +15,7 @@ DRAWN     := vga_stage gain_ctrl
 EXTRACTED := vga_stage_ac gain_ctrl_k ac_max gainlaw
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings clean
+.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch clean
 
 all: cosim
 
@@ -48,6 +48,10 @@ extract: layout
 	  BEGIN {printf "%-28s %14s %14s\n", "row ($(CORNER))", "schematic", "extracted"} \
 	  {printf "%-28s %14s %14s %s\n", $$1, schematic[$$1], $$3, $$4}' \
 	  build/extract/schematic/spec/values.csv build/extract/layout/spec/values.csv
+
+# MISMATCH, 30 samples at tt: CI runs the eye and test-mode rows on the first 10
+mismatch: layout cosim
+	$(SIM) typ testmode gainlaw vga_stage_op ac_max --corner tt --samples 30 -j 8 --out build/mismatch
 
 # CORNER CROSSINGS, run once outside CI before the corners close
 CROSSINGS        := ss_cold_vhigh,ff_hot_vlow,ss_rclow,ff_rchigh,ss_hot_rclow

@@ -68,7 +68,8 @@ core is simulated from its extracted layout, the rest from schematics.
 | mean-current loop start-up | DC_EN rising, 50 uA of light | 16 us | 22 us (ss_cold) | <= 100 us | schematic |
 | standing source current | IPD at 1.2 V | 9.98 uA | 9.84 uA (ss_cold) | project: 9.5-10.5 uA | schematic |
 
-The mismatch rows (30 samples at tt) and the VGA offset loop's, code-step, overload and
+The mismatch rows run at tt (10 samples for the eye and the test mode, 30 for the rest;
+`make mismatch` runs all of them at 30). The VGA offset loop's, code-step, overload and
 test-current figures of the same run are in the review table.
 
 ## Gain law
