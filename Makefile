@@ -84,9 +84,8 @@ testmode: cosim
 
 # WHAT CI RUNS
 test: lint unit cosim layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
-	@echo "Pending (signoff/pending):"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo "Pending (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -64,7 +64,9 @@ First review
        tail shortfall cuts the loads off.
      - High
      - CMFB against a replica load carrying c IC1/2.
-     - vga_stage_op (load current, codes 58-63)
+     - vga_stage_op (load current, codes 58-63; the mean of a stage's loads at codes 0
+       and 63 over 30 mismatch samples, unmet: -14.1 to +28.5 % at code 63, out of reach
+       with this stage's CMFB, listed as pending)
    * - D8
      - Stage output capacitance was half of what it is: chain ~280 MHz at ss_hot.
      - Medium

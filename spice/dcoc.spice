@@ -50,7 +50,7 @@ XMT1C TAIL BETA_N VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd
 
 * INTEGRATOR
 * INN resistor: ~11 kohm, hides the pair from tia OUT
-* (none on INP: REF's 20 pF takes the pair's charge)
+* (none on INP: REF's 18 pF takes the pair's charge)
 XRI2 INN GN VSS sky130_fd_pr__res_high_po W=0.35 L=10
 * Pair: weak inversion, gm 84-108 uS; 256 um2 for 1/f
 XM1 D1 INP TAIL VSS sky130_fd_pr__nfet_01v8 W=64 L=4 nf=4 ad=11.6 as=11.6 pd=81.45 ps=81.45
@@ -105,7 +105,7 @@ XRS VS VSS VSS sky130_fd_pr__res_high_po W=2 L=11.5
 * STANDING SOURCE
 * Filter: ~1 Mohm, corner ~37 kHz, bias noise kept out of IPD
 XRF PB PB_FILTERED VSS sky130_fd_pr__res_high_po W=0.35 L=1000
-* Filter cap: lvt PMOS at Vsg 0.92-1.05 V, inverted; 4.2-4.3 pF at every corner
+* Filter cap: lvt PMOS at Vsg 0.92-1.06 V, inverted; 4.29 pF at tt, 4.24-4.35 pF over the corners
 XCF VDD PB_FILTERED VDD VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=20 nf=2 ad=6.525 as=6.525 pd=45.87 ps=45.87
 * Source: 10 uA, saturated to IPD = 1.2 V at VDD = 1.71 V; L 8 for ro
 XMST ST PB_FILTERED VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45

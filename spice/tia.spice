@@ -15,7 +15,8 @@ XMA OUT VB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=40 ad=59.5 as=59.5 p
 XMB VBD VBD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=3.63 as=3.63 pd=26.5 ps=26.5
 * RB: ~8.9 kohm (head ~300 ohm + 26.4 squares); trims the trip point
 XRB VBD VSS VSS sky130_fd_pr__res_high_po W=1 L=26.2
-* Bias filter: ~1 Mohm and ~30 pF, corner ~5 kHz, so its kT/C lies mostly below the band; lvt cap stays inverted at Vsg 0.9 V
+* Bias filter: ~1 Mohm and the lvt cap, inverted at Vsg 0.86-0.98 V: 19.6 pF at tt, 18.7-19.8 pF
+* over the corners; corner ~8 kHz, so most of its kT/C lies below the band
 XRFL VBD VB VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 XCB VDD VB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=20 nf=4 ad=25.4 as=25.4 pd=176 ps=176
 * Rf: ~1.0 kohm with its head, sets Z ~830 ohm with loop gain ~8

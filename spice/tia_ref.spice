@@ -1,7 +1,7 @@
 * tia_ref: replica of the tia at 1/4 width, self-biased (IN tied to OUT), low-passed to REF
 * REF out: the tia's dark trip point (~1.1 V), ~1 Mohm source, corner ~8 kHz; ~0.67 mA at tt
 * The replica copies the tia's assist source, and its bias branch is the tia's own (same diode,
-* same RB, mirror 1:5 instead of 1:20), so the diodes match; the 1 Mohm and 20 pF keep its noise
+* same RB, mirror 1:5 instead of 1:20), so the diodes match; the 1 Mohm and 18 pF keep its noise
 * out of the band.
 * Junction areas: ad=as=0.29*W*(nf+1)/(2*nf), pd=ps=(nf+1)*(W/nf+0.29)
 .subckt tia_ref VDD VSS REF
@@ -15,9 +15,10 @@ XMA MID VB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=10 ad=15.95 as=15.95
 XMB VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=3.63 as=3.63 pd=26.5 ps=26.5
 * RB: the tia's RB
 XRB VB VSS VSS sky130_fd_pr__res_high_po W=1 L=26.2
-* Low-pass: ~1.0 Mohm and ~20 pF, corner ~8 kHz
+* Low-pass: ~1.0 Mohm and 18.4 pF, corner ~9 kHz
 XRLP MID REF VSS sky130_fd_pr__res_high_po W=0.35 L=1000
-* MOS cap: 2400 um2 of gate at ~1.1 V, ~20 pF; L 20 is the kit's longest bin
+* MOS cap: 2400 um2 of gate at REF (1.05-1.18 V): 18.4 pF at tt, 18.2-18.5 pF over the corners;
+* L 20 is the kit's longest bin
 XCF VSS REF VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=20 nf=4 ad=21.8 as=21.8 pd=151 ps=151
 * wire load
 CWM MID VSS 5f

@@ -26,8 +26,9 @@ XMSN VI GN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=
 * Mirror: diode on the SENP side, so VI rises when SENP > SENN; L 8 for output resistance
 XMPD D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPO VI D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Integrating cap: lvt PMOS, VI to VDD, ~17 pF; VI rests at VR (Vsg ~0.6-0.7 V at every
-* corner), so it stays inverted, and VI follows VDD as VR does: supply ripple stays common mode
+* Integrating cap: lvt PMOS, VI to VDD; VI rests near VR (Vsg 0.63-0.70 V over the codes, 0.82-0.87 V
+* at ss_cold), just past threshold: 9.9-11.3 pF at tt, 9.0-11.3 pF over the corners (17 pF only
+* when fully inverted); VI follows VDD as VR does, so supply ripple stays common mode
 XCI VDD VI VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=20 nf=4 ad=18.1 as=18.1 pd=126 ps=126
 
 * CORRECTION

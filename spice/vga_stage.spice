@@ -31,7 +31,7 @@ XMD2 IC2 IC2 VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=3 ad=2.9 as=2.9 pd=21
 * Tail: 60 fingers, 1.22 mA at code 63; copies 0.91-0.95 of 20 IC2 there (ss_cold to
 * ff_cold), since its Vds sits well under the diode's; the law takes the ratio in its fit
 XMT TAIL IC2 VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=60 ad=44.2 as=44.2 pd=323 ps=323
-* Gate hold: MIM 35 x 35 um, 2.48 pF (+/-~10 % with the cap corner); the tail's Cgd fed the
+* Gate hold: MIM 35 x 35 um, 2.47 pF (2.77 cap high, 2.19 cap low); the tail's Cgd fed the
 * input's common mode into this node (7 kohm at code 0), modulating the tail at 50 MHz
 XCT IC2 VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 
@@ -78,7 +78,7 @@ XMC4 Y REP CT VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 p
 * left 2 mV of offset, -3.5 % of load current
 XMCP1 CX CX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
 XMCP2 Y CX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
-* Compensation: MIM 12 x 12 um, 0.30 pF, Y to VDD, dominant pole
+* Compensation: MIM 12 x 12 um, 0.30 pF (0.33 cap high, 0.26 cap low), Y to VDD, dominant pole
 XMCC Y VDD sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 * Follower: shifts Y down to VG; 40 uA lifts its pole above the loop's crossover; W 24 and
 * its own p-well (body to VG) drop only ~0.55 V, so Y rests at CX (W 4, body to VSS: 0.8 V,

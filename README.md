@@ -70,6 +70,12 @@ extracted layouts and the other blocks from their schematics. The datasheet has 
 vga_stage (4927 um2) and gain_ctrl (6284 um2) pass DRC with no error and match LVS. What is
 still open is in signoff/pending.
 
+Over mismatch at tt, three of the project's own rows miss (CI run of 902756a): the test-mode
+reading (2 of 10 samples over 1 dB, 2.19 dB at worst), and the mean current of a VGA stage's
+two loads at codes 0 and 63 (-8.3 to +8.6 % and -14.1 to +28.5 % over 30 samples, against
++/-5 %). The load current is out of reach with this stage's common-mode loop: the loads' own
+mismatch is 2.9 % sigma at code 63, and three resizings of the loop are in the failure notes.
+
 ## Set-up
 
 A fresh machine of this project's kind has the tools (ngspice 45, Verilator, the sky130A

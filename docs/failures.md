@@ -60,7 +60,9 @@ them. The current figures are in the datasheet.
 - A poly pull-up resistor from VDD to OUT gave the same compression but loaded the output and cut
   the bandwidth to ~0.7 GHz. Fix: the PMOS source (high ro) in its place.
 - The first bias filter (190 kohm, 7 pF) let ~40 nA of its kT/C into the band. Fix: 1 Mohm and
-  ~30 pF, corner ~5 kHz, ~18 nA.
+  an lvt cap meant as ~30 pF, corner ~5 kHz, ~18 nA. Measured at its bias on 2026-12-23 (an AC
+  run of the device alone at each corner's Vsg), it is 18.7-19.8 pF, corner ~8 kHz; the noise
+  rows are simulated with the device itself.
 - The first NMOS (24/0.25) gave ~58 nA of 1/f noise. Fix: 36/0.5 (3x the area), ~40 nA.
 - The bias filter cap was a regular PMOS at Vsg ~0.9 V, under its threshold (depletion only).
   Fix: lvt PMOS, inverted.
@@ -189,6 +191,34 @@ schematic on 2026-12-23.
 - The CMFB compensation and the tail-gate hold were MOS capacitors in depletion at a fifth and
   a half of their stated values. Fix: MIM capacitors, 0.30 pF and 2.48 pF; the CMFB's overshoot
   at code 63 is 13.5-14.0 % over the five corners.
+
+## vga_stage, load current over mismatch
+
+- The rows on the mean of each stage's two loads over 30 mismatch samples (vga_stage_op, the
+  review's D7) miss at both ends of the law in CI's run of 902756a on the extracted stage:
+  -8.3 to +8.6 % at code 0 and -14.1 to +28.5 % at code 63 (limit +/-5 %). Without the twins'
+  own draws (the same run with mult = 1e8 on each twin finger, a copy of the tree) code 63
+  still reads -12.4 to +21.9 %, so the error is in the stage, not in the probe.
+- Cause, from benches/cmfb_mismatch.py (one schematic stage, 30 samples at tt, run on
+  2026-12-23): the CMFB holds the outputs' common mode at the replica load's voltage, so
+  every millivolt of offset between the outputs' loads and the replica, or in the CMFB's
+  sense pair, moves the load current by gm/I of a load at 76 uA, in weak inversion at code 63.
+  Sigma of the error at code 63 with mismatch in one group only: sense pair (2/1, four
+  devices) 7.6 %, replica load (9.6/0.25) 5.9 %, the loads themselves 2.9 %, every other group
+  1.2 % or less.
+- Attempt 1, sense pair 4/2 (four times the area): sigma 6.3 % at code 63, -14.1 to +14.9 %;
+  code 0 -8.6 to +3.9 %. One stage's bandwidth at code 63 976 to 885 MHz.
+- Attempt 2, attempt 1 with the replica at the load's size and current (ten fingers at
+  10 (IC1 + 4 uA)): sigma 5.2 %, -8.7 to +11.5 % at code 63; -6.3 to +2.8 % at code 0;
+  882 MHz; 6 (IC1 + 4 uA) more a stage, 0.78 mA more for the two stages at code 0.
+- Attempt 3, attempt 2 with the sense pair 8/4 (sixteen times the area): sigma 4.8 %, -7.5 to
+  +11.0 % at code 63; -5.5 to +2.8 % at code 0; 631 MHz, under the stage-pole limit.
+- Out of reach with this stage: the loads' own mismatch alone is 2.9 % sigma at code 63 on a
+  +2.9 % mean, so 30 samples spread to ~+9 %, and halving it takes four times the load's area,
+  whose capacitance sets the pole. Holding 5 % needs a CMFB that senses the load current
+  rather than a replica's voltage, or a load current at code 63 far above 76 uA. None of the
+  attempts is in the tree (none meets the row, and each costs bandwidth or current); the
+  rows stay unmet in the pending list with the tree's figures.
 
 ## VGA offset over mismatch
 

@@ -12,7 +12,7 @@ it. Every figure is from the `signoff run signoff/ormtia.toml` of 2026-12-22 (si
 | D4, DAC sign | dac_sign | code 0, 31, 32, 63: -29.1, -0.57, +0.34, +28.7 uA at tt; signs hold at every corner; gainlaw slope positive |
 | D5, output sign | ac_max (light_step_mv), testmode | +56 mV at worst for +10 uA; every test-mode reading positive |
 | D6, headroom | vga_stage_op, outbuf_ac | least tail margin 112.9 mV (stage 2, code 63, ss_cold); follower tail 223 mV at ss_cold |
-| D7, load current | vga_stage_op, codes 58 and 63 | -2.8 to +0.5 % at every corner; not run over mismatch yet |
+| D7, load current | vga_stage_op, codes 58 and 63; the mean of a stage's loads at codes 0 and 63 over 30 mismatch samples | corners: -2.8 to +0.5 % at every corner; mismatch (CI run of 902756a): -8.3 to +8.6 % at code 0 and -14.1 to +28.5 % at code 63, unmet; out of reach with this stage (three attempts in the failure notes), listed as pending |
 | D8, output capacitance | vga_stage_ac; ac_max at ss_hot | stage pole 1292 MHz at worst with ~182 fF on the output (over the 130 fF budget, pole met); chain 708 MHz at ss_hot |
 | D9, corners | every row | five corners in every run |
 | D10, model | model_mid_code | waits for the model (next work), pending |
@@ -34,7 +34,7 @@ figure here is from the CI run in a clean clone of commit 7b1a647 on 2026-12-23 
 |---|---|---|
 | E1, IC1 sinks short, CMFB open at codes 0-12 | vga_stage_op | loads -4.3 to +4.8 % of 10 (IC1 + 4 uA) at codes 0, 6, 12, 58-63 at every corner; PMOS source 20.1-21.3 % of the load at code 0 |
 | E2, dead code-0 loop passed | vga_stage_cm | residual 1 us after the step at code 0: 2.7-3.7 %; overshoot against the settled level, no clamp: code 63 14.7-15.0 % |
-| E3, capacitors at a fraction of their value | vga_stage_cm, thd | MIM capacitors in vga_stage (0.30, 2.48 pF) and dcoc (12.6 pF); THD -34.5 dBc at worst |
+| E3, capacitors at a fraction of their value | vga_stage_cm, thd | MIM capacitors in vga_stage (0.30, 2.47 pF at tt) and dcoc (12.6 pF); THD -34.5 dBc at worst |
 | E4, mean-current sink saturates at 220 uA | dcoc_loop | REF - OUT at 250 uA 0.50-1.56 mV; unity gain at 250 uA 53-81 kHz; start-up at 250 uA met |
 | E5, V-I loop ungated | dcoc_loop | the V-I converter is gone (its amplifier was 23 nA of noise); the remaining loop's phase margin 88-91 deg dark, a row at 250 uA too |
 | E6, standing source 8.7-9.3 uA | dcoc_loop | 9.84-10.06 uA |
@@ -43,7 +43,7 @@ figure here is from the CI run in a clean clone of commit 7b1a647 on 2026-12-23 
 | E9, plain ngspice stops at ss, 85 C | reading | README: decks run outside signoff need the .spiceinit that signoff writes |
 | E10, mean-current loop noise and overload | noise, overload | its share 33.7-41.8 nA; recovery from 1 mA for 100 ns at code 63 within 10 mV in at most 1 ns after the pulse (the overload bench's rows in the same run) |
 | E11, gain spike on code steps | codestep | one-code steps keep the eye open (rows code_step_up_eye, code_step_down_eye); a `signoff sim` run at tt before the dcoc repairs gave 160-162 mV of eye and a 30-code step-down glitch of 1.7 dB |
-| E12, integrator starts fully on | power_up | the integrating cap now goes to VSS and VC starts from 0 V; the ~40 us of railed output at power-up that is left comes from REF lagging the tia output (tia_ref's 1 Mohm and 20 pF) |
+| E12, integrator starts fully on | power_up | the integrating cap now goes to VSS and VC starts from 0 V; the ~40 us of railed output at power-up that is left comes from REF lagging the tia output (tia_ref's 1 Mohm and 18 pF) |
 | mismatch, VGA offset starves a load | typ over 30 samples | first cut: least load current under data 6.6 % of its mean, 7 of 30 samples under 20 %, output offset -41 to +34 mV; with the VGA offset loop (a `signoff sim` run at tt on 2026-12-23, before the dcoc repairs): 31.5 % or more, offset within +/-13 mV |
 | V1, sense gates load stage 2 | vga_stage_ac | 1 Mohm in series with each sense gate; stage pole at code 63 814-1134 MHz extracted |
 | V2, integrator window | vga_offset_loop | VI >= 364 mV above the sense tail at code 63 (row vi_room_mv_code63 >= 200 mV) |
