@@ -70,7 +70,11 @@ unit:
 
 # ENGINEERS' TARGETS
 typ:
-	$(SIM) typ --corner $(CORNER)
+	@mkdir -p build
+	$(SIM) typ --corner $(CORNER) --out build/typ > build/typ_$(CORNER).log
+	@$(PYTHON) benches/measure.py summary --folder build/typ/spec/typ/$(CORNER) \
+	  --svg build/typ_eye_$(CORNER).svg
+	@echo "whole bench output: build/typ_$(CORNER).log; run folder build/typ/spec/typ/$(CORNER)"
 
 gainlaw:
 	@$(PYTHON) benches/measure.py codes '$(CODES)' > /dev/null

@@ -300,6 +300,88 @@ def command_eye(args):
     print(f"offset_mv = {1e3 * np.mean(v[window]):.3f}")
 
 
+def eye_svg(t, v, bit_period, t_start, path, width=480, height=320):
+    """Eye diagram as SVG: the record after t_start folded over two bit periods, the mean
+    crossings a quarter and three quarters across, so one whole eye is centred."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    window = t >= t_start
+    t, v = t[window], v[window]
+    level = v - np.mean(v)
+    turns = np.nonzero(np.sign(level[:-1]) * np.sign(level[1:]) < 0)[0]
+    if turns.size == 0:
+        raise MeasureError("the output never crosses its mean")
+    times = t[turns] - level[turns] * (t[turns + 1] - t[turns]) / (level[turns + 1] - level[turns])
+    angle = 2 * math.pi * times / bit_period
+    crossing = bit_period * math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * math.pi)
+    span = 2 * bit_period
+    origin = crossing + bit_period / 2
+    top, bottom = v.max(), v.min()
+    pad = 0.1 * (top - bottom or 1.0)
+    top, bottom = top + pad, bottom - pad
+
+    def x(time):
+        return 40 + (width - 60) * time / span
+
+    def y(volts):
+        return 20 + (height - 60) * (top - volts) / (top - bottom)
+
+    traces = []
+    first = math.floor((t[0] - origin) / span)
+    last = math.ceil((t[-1] - origin) / span)
+    for k in range(first, last):
+        start = origin + k * span
+        grid = np.linspace(start, start + span, 201)
+        inside = (grid >= t[0]) & (grid <= t[-1])
+        if np.count_nonzero(inside) < 2:
+            continue
+        points = " ".join(f"{x(g - start):.1f},{y(u):.1f}"
+                          for g, u in zip(grid[inside], np.interp(grid[inside], t, v)))
+        traces.append(f'<polyline points="{points}" fill="none" stroke="#1f5fa8" '
+                      'stroke-opacity="0.35" stroke-width="1"/>')
+    ticks = []
+    for volts in np.linspace(bottom + pad, top - pad, 5):
+        ticks.append(f'<text x="36" y="{y(volts) + 4:.1f}" font-size="10" '
+                     f'text-anchor="end">{1e3 * volts:.0f}</text>')
+    lines = [
+        f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}">',
+        f'<rect width="{width}" height="{height}" fill="white"/>',
+        f'<line x1="40" y1="{y(0):.1f}" x2="{width - 20}" y2="{y(0):.1f}" stroke="#999"/>',
+        *traces, *ticks,
+        f'<text x="{width / 2:.0f}" y="{height - 12}" font-size="11" text-anchor="middle">'
+        f'time over two bits, {1e12 * span:.0f} ps</text>',
+        '<text x="12" y="14" font-size="11">OUTP - OUTN (mV)</text>',
+        "</svg>", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def command_summary(args):
+    folder = args.folder
+    log = os.path.join(folder, "run.log")
+    code = None
+    if os.path.isfile(log):
+        with open(log) as handle:
+            for line in handle:
+                fields = line.split()
+                if len(fields) == 3 and fields[0] == "agc_code" and fields[1] == "=":
+                    code = int(float(fields[2]))
+    if code is None:
+        raise MeasureError(f"{log}: no agc_code line")
+    table = read_columns(os.path.join(folder, "eye.txt"), 2)
+    t, v = table[:, 0], table[:, 1]
+    height, width, _, _ = eye(t, v, prbs7(127), args.bit_period, args.first, args.start)
+    window = t >= args.start
+    print(f"AGC code          {code}")
+    print(f"eye height        {1e3 * height:.1f} mV")
+    print(f"eye width         {1e12 * width:.0f} ps of {1e12 * args.bit_period:.0f}")
+    print(f"output swing      {1e3 * (v[window].max() - v[window].min()):.1f} mV p-p")
+    print(f"output offset     {1e3 * np.mean(v[window]):.1f} mV")
+    if args.svg:
+        eye_svg(t, v, args.bit_period, args.start, args.svg)
+        print(f"eye diagram       {args.svg}")
+
+
 def command_codestep(args):
     folder = run_dir()
     bits = prbs7(127)
@@ -382,6 +464,13 @@ def main(argv=None):
     eyes.add_argument("--first", type=float, default=10e-9)
     eyes.add_argument("--start", type=float, default=400e-9)
     eyes.set_defaults(run=command_eye)
+    summary = commands.add_parser("summary")
+    summary.add_argument("--folder", required=True)
+    summary.add_argument("--svg")
+    summary.add_argument("--bit-period", type=float, default=2.5e-9)
+    summary.add_argument("--first", type=float, default=10e-9)
+    summary.add_argument("--start", type=float, default=400e-9)
+    summary.set_defaults(run=command_summary)
     codestep = commands.add_parser("codestep")
     codestep.add_argument("--bit-period", type=float, default=2.5e-9)
     codestep.add_argument("--first", type=float, default=10e-9)

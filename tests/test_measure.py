@@ -151,6 +151,43 @@ def test_inverted_output_is_a_closed_eye():
     assert height < 0 and width == 0
 
 
+# TYPICAL RUN SUMMARY
+
+def write_typ_run(folder, lag_bits):
+    t, v, _ = prbs_wave(0.2, lag_bits)
+    np.savetxt(folder / "eye.txt", np.column_stack([t, v]))
+    (folder / "run.log").write_text("agc_code = 46\n")
+
+
+@pytest.mark.parametrize("lag", [0.3, 1.7])
+def test_summary_centres_the_eye(tmp_path, capsys, lag):
+    write_typ_run(tmp_path, lag)
+    svg = tmp_path / "eye.svg"
+    args = ["summary", "--folder", str(tmp_path), "--svg", str(svg), "--start", "100e-9"]
+    assert measure.main(args) == 0
+    out = capsys.readouterr().out
+    assert "AGC code          46" in out and "eye height        200.0 mV" in out
+    text = svg.read_text()
+    assert text.count("<polyline") > 100
+    # the trace crosses zero a quarter and three quarters across the two-bit span
+    rows = [line for line in text.splitlines() if line.startswith("<polyline")]
+    zero_y = float(text.split('y1="')[1].split('"')[0])
+    xs = []
+    for row in rows[:60]:
+        points = [tuple(map(float, p.split(","))) for p in row.split('"')[1].split()]
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if (y0 - zero_y) * (y1 - zero_y) < 0:
+                xs.append((x0 + x1) / 2)
+    fractions = [(x - 40) / 420 for x in xs]
+    assert all(min(abs(f - 0.25), abs(f - 0.75)) < 0.04 for f in fractions)
+
+
+def test_summary_without_agc_code_fails(tmp_path):
+    write_typ_run(tmp_path, 1)
+    (tmp_path / "run.log").write_text("nothing here\n")
+    assert measure.main(["summary", "--folder", str(tmp_path)]) == 1
+
+
 # INPUTS
 
 def test_missing_file_fails(tmp_path):

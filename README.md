@@ -87,8 +87,9 @@ make test
 ```
 
 `make typ` runs the whole chain at typical on a 400 Mb/s PRBS7 photocurrent (50 uA mean,
-80 uA peak-to-peak) at the code an AGC would settle to, and prints the eye height, eye
-width, output swing and offset. `make gainlaw CODES=0:63` writes gain against code to
+80 uA peak-to-peak) at the code an AGC would settle to, and prints a short summary (that
+code, the eye height and width, the output swing and offset); it writes the eye diagram to
+build/typ_eye_tt.svg and the bench's whole output to build/typ_tt.log. `make gainlaw CODES=0:63` writes gain against code to
 build/gainlaw_tt.csv and prints the worst deviation from the fitted line.
 `make testmode` raises TEST and prints each of the twelve half-step readings. Add
 `CORNER=ss_hot` (or ss_hot_rlow, ss_cold, ff_cold) to run another corner.
@@ -101,8 +102,8 @@ sign-off corners leave out (once, outside CI).
 
 A bench deck can also be run by hand. `signoff sim signoff/ormtia.toml BENCH --corner tt`
 writes the full deck (corner models, parameters and cells) to
-build/signoff/ormtia/spec/BENCH/tt/run.sp, with the `.spiceinit` that it needs in
-build/signoff/ormtia/spice/. Plain ngspice must read that `.spiceinit` too: without
+build/signoff/ormtia.sim.BENCH/spec/BENCH/tt/run.sp, with the `.spiceinit` that it needs in
+build/signoff/ormtia.sim.BENCH/spice/. Plain ngspice must read that `.spiceinit` too: without
 `set ngbehavior=hsa` the slow corners stop at 85 C on a negative Vsat in gain_ctrl.
 
 `make test` is what CI runs: the sequencer's lint, the measurement scripts' unit tests,
