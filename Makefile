@@ -15,7 +15,7 @@ DRAWN     := vga_stage gain_ctrl
 EXTRACTED := vga_stage_ac gain_ctrl_k ac_max gainlaw
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch clean
+.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch docs clean
 
 all: cosim
 
@@ -90,6 +90,11 @@ testmode: cosim
 test: lint unit cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "Pending (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; exit $$status
+
+# DOCUMENTS: the tables from the last signoff run of every configuration
+docs:
+	@test -n "$(RUN)" || { echo 'make docs RUN="the CI run of COMMIT on DATE": name the run'; exit 1; }
+	$(PYTHON) doc/tables.py --run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -1,23 +1,4 @@
 #!/usr/bin/env python3
-"""vga_stage CMFB accuracy over mismatch: where the load current error comes from, and what
-three resizings of the CMFB buy.
-
-One schematic stage (spice/vga_stage.spice), inputs tied at 1.1 V, gain currents of the
-code, 10 uA of IB, 150 fF on each output; the kit at tt with its mismatch on
-(MC_MM_SWITCH = 1) and seeds 1..N. The figure is the mean of the stage's two load currents
-against 10 (IC1 + 4 uA), in %, read from the loads themselves (not from twins).
-
-  contributions: mismatch left on in one device group only (the kit's mismatch term is
-                 divided by sqrt(mult), so mult = 1e8 on an instance takes its draw out
-                 without changing its current); the seeds' draws stay in the same order
-  attempts:      A1 sense pair 4/2 (4x area), A2 A1 and a full-size replica at 10 (IC1 + 4 uA),
-                 A3 A2 with the sense pair 8/4 (16x area); each with one stage's bandwidth at
-                 code 63 into the 150 fF loads (seed 1)
-
-Not a sign-off bench: signoff runs the extracted stage in vga_stage_op. The failure notes
-(vga_stage, load current over mismatch) quote this script's output.
-usage: benches/cmfb_mismatch.py [--samples 30] [--jobs 4] [--out build/cmfb_mismatch]
-"""
 import argparse
 import os
 import statistics
@@ -38,6 +19,8 @@ HEADER = ("* tt, 1.8 V, 27 C, mismatch on\n.param MC_MM_SWITCH=1\n.param MC_PR_S
           ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
           + "".join(f".include {LIBS / f}\n" for f in KIT) + ".temp 27\n")
 
+# Device groups of vga_stage. mult = 1e8 on a kit instance takes out its mismatch draw (the
+# kit divides it by sqrt(mult)) and leaves its current, and the seeds' draws keep their order
 GROUPS = {
     "sense pair": ["XMC1", "XMC2", "XMC3", "XMC4"],
     "replica load": ["XMLR"],
@@ -94,6 +77,8 @@ def currents(code):
     return (22e-6 - ictrl + ictrl ** 2 / 80e-6, 22e-6 + ictrl + ictrl ** 2 / 80e-6)
 
 
+# One stage, inputs tied at 1.1 V, 150 fF a side; the error is the mean of the two loads'
+# currents against 10 (IC1 + 4 uA), read from the loads themselves
 def run(out, tag, cell, seed, code, ac=False):
     ic1, ic2 = currents(code)
     control = ["set num_threads=1", "op",
@@ -136,7 +121,10 @@ def spread(out, tag, cell, code, samples, jobs):
 
 
 def main():
-    ap = argparse.ArgumentParser()
+    ap = argparse.ArgumentParser(
+        description="vga_stage's CMFB over mismatch at tt: each device group's share of the "
+        "load current error at code 63, and three resizings (A1 sense pair 4/2, A2 with a "
+        "full-size replica, A3 with the sense pair 8/4)")
     ap.add_argument("--samples", type=int, default=30)
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--out", default=str(ROOT / "build/cmfb_mismatch"))

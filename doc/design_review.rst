@@ -7,8 +7,8 @@ being built (cases R1 to R4). The first cut was then reviewed as built (E1 to E1
 offset loop added after that review was planned and read by one more reviewer before it
 was built (V1 to V7). Each row gives the failing case as found on the plan (its
 figures are the reviewers' hand arithmetic, not simulations), how severe it was, the fix,
-and the run that covers it. The results of those runs are in the
-project's review table.
+and the run that covers it. The results section at the end gives each case's rows with
+their figures from one sign-off run.
 
 First review
 ------------
@@ -285,3 +285,13 @@ plan, and worked cases through it on paper.
      - Low
      - None; counted in the stage-pole row.
      - vga_stage_ac
+
+Results
+-------
+
+Each case's rows, with the figure at tt and the worst corner (or the range over the
+mismatch samples), from the sign-off run named below. Where no row shows a case, the line
+says what does.
+
+.. tables: review
+.. tables: end

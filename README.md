@@ -46,26 +46,11 @@ measure its own gain at four codes.
 
 ## Results
 
-All figures are from the CI run (`bash .ci/run`, which runs `signoff run` on every
-configuration in signoff/) in a clean clone of commit 7b1a647 on 2026-12-23 (signoff 1.6c,
-ngspice 45, sky130A), at the five corners, with vga_stage and gain_ctrl simulated from their
-extracted layouts and the other blocks from their schematics. The datasheet has the rest.
+The table is written by `make docs` from the values of one `signoff run` of every
+configuration in signoff/ (the run is named in the table); the datasheet has every row.
 
-| row | limit | tt | worst (corner) | status |
-|---|---|---|---|---|
-| max-gain transimpedance, code 63 | >= 66 dBohm | 78.6 dBohm | 76.7 dBohm (ss_hot_rlow) | met, extracted core |
-| -3 dB bandwidth, code 63 | >= 250 MHz | 588 MHz | 454 MHz (ss_hot_rlow) | met, extracted core |
-| gain within +/-1.5 dB of a line | >= 30 dB | 45.6 dB | 45.6 dB (tt) | met |
-| input-referred noise, 10 kHz-250 MHz | <= 250 nA | 139 nA | 196 nA (ss_hot_rlow) | met |
-| THD, code 0, 100 uA p-p at 50 MHz | <= -30 dBc | -39.1 dBc | -34.5 dBc (ff_cold) | met |
-| test-mode reading against AC gain | <= 1 dB | 0.29 dB | 0.53 dB (ss_cold) | met |
-| supply current, worst code | <= 11 mA | 8.27 mA | (tt only) | met |
-| PRBS7 eye height at the AGC code | >= 140 mV (tt), >= 100 mV | 163 mV | 151 mV (ff_cold) | met |
-| power-up, to within 10 mV | <= 500 us | 124 us | 151 us (ss_cold) | met |
-| model against transistors, code 32 | <= 0.5 dB | | | not built |
-| sequencer bench, reset test and routed flow | | | | not built |
-| stretch: dB-linear range | >= 45 dB | 45.6 dB | 45.6 dB (tt) | met (stretch) |
-| stretch: slope against typical | +/-15 % | 0.772 dB/code | +2.4 %, -0.6 % | met (stretch) |
+<!-- tables: results -->
+<!-- tables: end -->
 
 vga_stage (4927 um2) and gain_ctrl (6284 um2) pass DRC with no error and match LVS. What is
 still open is in signoff/pending.
@@ -122,5 +107,5 @@ why.
 | layout/ | one Magic script a drawn cell (vga_stage, gain_ctrl) |
 | rtl/, tb/ | the test sequencer and its d_cosim wrapper |
 | signoff/ | the configurations (the chain, and each drawn cell), the locked limits and the pending list |
-| doc/, docs/ | the design review, the review table, the datasheet and the design failures |
+| doc/ | the design review record with its results, the datasheet, the design failures, the plots and the script that writes the tables |
 | tests/ | unit tests of the measurements, the PRBS7 stimulus in tests/cases, planted faults in tests/faults |

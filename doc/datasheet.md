@@ -10,11 +10,8 @@ The pins are listed in the README.
 
 The core (vga_stage, used by both stages, and gain_ctrl) is drawn in Magic and simulated
 from its extracted netlist; every other block is simulated from its schematic, with
-junction areas and estimated wire loads. Unless a line says otherwise, every figure is
-from one run: `bash .ci/run` (which runs `signoff run` on signoff/ormtia.toml,
-signoff/vga_stage.toml and signoff/gain_ctrl.toml) in a clean clone of commit 7b1a647 on
-2026-12-23, signoff 1.6c, ngspice 45, at the five corners. The Verilog-A model does not
-exist yet.
+junction areas and estimated wire loads. The tables are generated from one sign-off run,
+which they name; a figure in the text names its own run.
 
 ## Operating conditions
 
@@ -30,47 +27,15 @@ exist yet.
 
 ## Characteristics
 
-"worst" is the worst of the five corners, with the corner named. "extracted" means the
-core is simulated from its extracted layout, the rest from schematics.
+Every row of the three sign-off configurations (the chain, vga_stage and gain_ctrl), with
+its conditions, its figure at tt and at the worst corner, its limit and its source:
+"extracted core" where the bench simulates vga_stage or gain_ctrl from its extracted
+layout, "schematic" where it has only schematic blocks. The mismatch rows run at tt (10
+samples for the eye and the test mode, 30 for the rest; `make mismatch` runs all of them
+at 30).
 
-| parameter | conditions | tt | worst | limit | source |
-|---|---|---|---|---|---|
-| transimpedance, code 63 | 1 MHz, dark, DC_EN = 1 | 78.6 dBohm | 76.7 dBohm (ss_hot_rlow) | >= 66 dBohm | extracted |
-| -3 dB bandwidth, code 63 | from the 1 MHz value | 588 MHz | 454 MHz (ss_hot_rlow) | >= 250 MHz | extracted |
-| peaking below 1 MHz (mean-current loop) | code 63, dark | 0.08 dB | 0.11 dB (ss_cold) | <= 1 dB | extracted |
-| gain law, linear range | +/-1.5 dB of a least-squares line | 45.6 dB (codes 0-61) | 45.6 dB (tt) | >= 30 dB; stretch 45 dB | extracted |
-| gain law, slope | | 0.772 dB/code | 0.768-0.791 dB/code | stretch: +/-15 % of tt | extracted |
-| input-referred noise | code 63, 10 kHz-250 MHz | 139 nA | 196 nA (ss_hot_rlow) | <= 250 nA | extracted |
-| noise shares: mean-current loop, tia_ref, VGA offset loop | code 63 | 38.5, 14.5, 20.2 nA | 41.8, 22.0, 29.9 nA (ss_hot_rlow) | project: dcoc <= 50, tia_ref <= 30 nA | extracted |
-| THD | code 0, 50 uA + 50 uA sine at 50 MHz | -39.1 dBc | -34.5 dBc (ff_cold) | <= -30 dBc | extracted |
-| test-mode error | codes 8, 20, 32, 44 | 0.29 dB | 0.53 dB (ss_cold) | <= 1 dB | extracted |
-| supply current | worst of codes 0 and 63 | 8.27 mA | | <= 11 mA (tt) | extracted |
-| PRBS7 eye height | AGC code (44-49), after 400 ns | 163 mV | 151 mV (ff_cold) | >= 140 mV (tt), >= 100 mV | extracted |
-| PRBS7 eye width | | 2496 ps | 2494 ps (ss_hot_rlow) | project: >= 1250 ps | extracted |
-| least VGA load current under PRBS7 | after 400 ns; whole record | 40 %; 19 % | 33 %; 7.1 % (ss_cold) | project: >= 20 % after 400 ns | extracted |
-| power-up to within 10 mV | VDD in 1 us, code 63, dark | 124 us | 151 us (ss_cold) | <= 500 us | extracted |
-| power-up at code 32 to within 2 mV | VDD in 2 us | 309 us | 440 us (ss_hot_rlow) | reported | extracted |
-| output rises with light | 10 uA x in-phase 1 MHz Zt, code 63, DC_EN = 0 | +83 mV | +68 mV (ss_hot_rlow) | project: > 0 | extracted |
-| TIA trip point (stage 1 input common mode) | dark | 1.167 V | 1.065-1.193 V | project: 1.05-1.2 V | schematic |
-| TIA peaking | | 0.07 dB | 0.38 dB (ss_cold) | <= 1 dB | schematic |
-| fitted squarer k | Ictrl over the DAC's range | 0.562 | 0.551-0.573 | 0.52-0.58 | extracted |
-| DAC current at code 0 / 63 | into ICTRL | -31.9 / +31.5 uA | -30.5 / +30.0 uA (ss_cold) | project | schematic |
-| one stage's pole, code 63 | driving stage 2 and the loop | 945 MHz | 814 MHz (ss_hot_rlow) | >= 650 MHz | extracted |
-| stage output capacitance, code 63 | | 282 fF | 289 fF (ss_cold) | | extracted |
-| load current against 10 (IC1 + 4 uA) | codes 0, 6, 12, 58-63 | -2.7 to +3.1 % | +4.81 % (ff_cold, code 63) | project: +/-5 % | extracted |
-| PMOS source current at code 0 | in % of the load's | 20.5 % | 20.1 % (ff_cold) | project: >= 10 % | extracted |
-| stage 2 tail headroom, code 63 | Vds - Vdsat | 284 mV | 112 mV (ss_cold) | project: >= 100 mV | extracted |
-| CMFB overshoot, code 63 / 0 | common-mode step | 14.7 / 4.4 % | 15.0 % (ss_cold) | <= 20 % | extracted |
-| CMFB residual 1 us after the step, code 0 | in % of the peak | 3.2 % | 3.7 % (ss_hot) | <= 10 % | extracted |
-| mean-current loop unity gain | 5 / 200 / 250 uA of light | 37 / 72 / 74 kHz | 28-81 kHz | project: 20-100 kHz | schematic |
-| mean-current loop REF - OUT at 250 uA | | 0.57 mV | 1.56 mV (ss_hot) | project: +/-2 mV | schematic |
-| mean-current loop phase margin | dark | 89 deg | 88 deg (ff_cold) | project: >= 60 deg | schematic |
-| mean-current loop start-up | DC_EN rising, 50 uA of light | 16 us | 22 us (ss_cold) | <= 100 us | schematic |
-| standing source current | IPD at 1.2 V | 9.98 uA | 9.84 uA (ss_cold) | project: 9.5-10.5 uA | schematic |
-
-The mismatch rows run at tt (10 samples for the eye and the test mode, 30 for the rest;
-`make mismatch` runs all of them at 30). The VGA offset loop's, code-step, overload and
-test-current figures of the same run are in the review table.
+<!-- tables: characteristics -->
+<!-- tables: end -->
 
 ## Gain law
 
