@@ -15,7 +15,7 @@ DRAWN     := vga_stage gain_ctrl
 EXTRACTED := vga_stage_ac gain_ctrl_k ac_max gainlaw
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch clean
+.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch reset-test clean
 
 all: cosim
 
@@ -64,6 +64,10 @@ crossings: layout
 
 lint:
 	verilator --lint-only -Wall $(RTL)
+
+# SEQUENCER RESET TEST (Icarus), as the bench seq_reset runs it
+reset-test:
+	bash tb/reset_test.sh build/reset-test
 
 unit:
 	$(PYTHON) -m pytest -q tests
