@@ -15,7 +15,7 @@ DRAWN     := vga_stage gain_ctrl
 EXTRACTED := vga_stage_ac gain_ctrl_k ac_max gainlaw
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch reset-test clean
+.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch reset-test flow clean
 
 all: cosim
 
@@ -68,6 +68,10 @@ lint:
 # SEQUENCER RESET TEST (Icarus), as the bench seq_reset runs it
 reset-test:
 	bash tb/reset_test.sh build/reset-test
+
+# ROUTED SEQUENCER (ORFS, sky130hd) with its timing, DRC, LVS and antenna figures, as seq_flow runs it
+flow:
+	NUM_CORES=2 bash flow/run.sh build/flow
 
 unit:
 	$(PYTHON) -m pytest -q tests
