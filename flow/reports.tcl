@@ -1,7 +1,6 @@
-# Reports of the routed sequencer, read by flow/figures.py:
-# timing.rpt (period, worst setup slack at slow, worst hold slack at fast), antenna.rpt,
-# and ormtia_seq_lvs.v (the flow's netlist with supplies and every cell, for netgen).
-# Environment: RESULTS (the flow's results folder), OUT (where the reports go), LIB_SLOW, LIB_FAST.
+# Reports of the routed sequencer for flow/figures.py: timing.rpt, antenna.rpt, and
+# ormtia_seq_lvs.v (the flow's netlist with supplies and every cell, for netgen)
+# Environment: RESULTS (the flow's results), OUT (the reports), LIB_SLOW, LIB_FAST
 set results $::env(RESULTS)
 set out     $::env(OUT)
 
@@ -12,8 +11,16 @@ read_liberty -corner fast $::env(LIB_FAST)
 read_db $results/6_final.odb
 read_sdc $results/6_final.sdc
 set_propagated_clock [all_clocks]
-read_spef -corner slow $results/6_final.spef
-read_spef -corner fast $results/6_final.spef
+
+# PARASITICS: the kit's OpenRCX rules, max RC at slow, min RC at fast
+set rules $::env(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rules.max.calibre
+write_spef $out/slow.spef
+extract_parasitics -ext_model_file $rules.min.calibre
+write_spef $out/fast.spef
+read_spef -corner slow $out/slow.spef
+read_spef -corner fast $out/fast.spef
 
 # TIMING: worst slack over every path group (clk and the asynchronous reset), in ns
 proc worst_ns {scene min_max} {
