@@ -18,10 +18,12 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
-# FLOORPLAN: 110 cells after synthesis, 25 pins; die 67 um square
+# FLOORPLAN: 110 cells after synthesis, 24 pins; die 67 um square
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.55
 
-# REPEATABLE RUNS
+# REPEATABLE ROUTING
 export OR_SEED = 1
+
+# NO METAL FILL: the stock flow streams it to wrong layers
 export USE_FILL = 0
