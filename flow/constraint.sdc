@@ -17,6 +17,10 @@ set_output_delay $io_delay -clock clk [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.05 [all_outputs]
 
+# SYNCHRONISED INPUTS
+# TEST and the release of RST_N pass two flops each before any logic, so they are not timed
+set_false_path -from [get_ports {TEST RST_N}]
+
 # ON-CHIP VARIATION
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

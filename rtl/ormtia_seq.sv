@@ -20,11 +20,26 @@ module ormtia_seq #(
   localparam int HOLD_W = $clog2(N_HOLD);
   localparam logic [3:0] LAST_STEP = 4'd11;
 
-  // TEST synchroniser
-  logic test_meta, test_sync, test_seen;
+  // Reset synchroniser
+  // RST_N asserts at once and is released on a clock edge, so no register sees its release
+  // inside the recovery window
+  logic reset_meta, reset_n;
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
+      reset_meta <= 1'b0;
+      reset_n    <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n    <= reset_meta;
+    end
+  end
+
+  // TEST synchroniser
+  logic test_meta, test_sync, test_seen;
+
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
       test_meta <= 1'b0;
       test_sync <= 1'b0;
       test_seen <= 1'b0;
@@ -45,8 +60,8 @@ module ormtia_seq #(
 
   wire hold_end = (count == HOLD_W'(N_HOLD - 1));
 
-  always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
       running  <= 1'b0;
       finished <= 1'b0;
       step     <= 4'd0;
@@ -95,8 +110,8 @@ module ormtia_seq #(
   endfunction
 
   // Registered outputs
-  always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
       CODE    <= 6'd0;
       TEST_EN <= 1'b0;
       DC_EN   <= 1'b1;

@@ -332,3 +332,39 @@ headers (marked scratch), made on 2026-12-23.
   finger by finger (benches/twins.inc); every load row then holds on the extracted stage.
 - The extracted core costs 22-27 % of the chain's bandwidth (ac_max, tt 754 to 553 MHz, against
   ~15 % expected): ~72 fF of wiring on each output and 116 fF on TAIL. Not repaired; listed.
+
+## Sequencer reset test
+
+- Reset test, first cut: every output bit of all three cases read unknown (unknown_outputs =
+  45, direct Icarus run of tb/ormtia_seq_reset.sv) while a $display showed them known. Cause:
+  Icarus 13's $isunknown returns 1 for a bit of an unpacked-array element selected by loop
+  variables (outputs[k][b]), whatever its value. Fix: copy the element into a vector and compare
+  each bit with 0 and 1 (!==).
+- The reset test's first cut ran the three cases one after another on one sequencer, so the
+  second and third started from registers that the first had set: an unreset register could
+  show only in the first case (found on reading it, before any scratch run). Fix: one sequencer
+  for each case, all starting together from power-up (x).
+- Known limit, not mended (listed as pending): an unreset synchroniser stage (test_meta, in a scratch copy) reads
+  unknown_outputs = 0. Its x reaches test_sync for one cycle, and the RTL's if/else takes the
+  else branch on x (Verilog's x-optimism), so the outputs stay known in Icarus. The test catches
+  unreset output registers (STEP_ID in the scratch copy: 12, 4 bits in each case).
+
+## Routed sequencer (flow/)
+
+- Timing report, first cut: `sta::find_corner` and `report_worst_slack -corner` do not exist in
+  this OpenROAD (26Q2), which has scenes: the report script stopped (seq_flow). Fix:
+  `sta::worst_slack_scene [sta::find_scene slow] max`, and report_checks -scenes.
+- First cut with a 0.25 ns clock uncertainty for hold as well as setup: 18 hold endpoints at
+  CTS and 17 hold buffers at the fast corner (make flow). The same-edge hold check has no jitter
+  to cover; hold uncertainty is now 0.1 ns, setup 0.25 ns, and the flow inserts no hold buffer
+  (hold slack 0.108 ns at fast, min RC).
+- The flow timed RST_N and TEST as ordinary synchronous inputs, and RST_N went to every
+  register unsynchronised, so its release was only as safe as the chip's timing of it. Fix: a
+  two-flop reset synchroniser in the RTL (assert at once, release on a clock edge), and both
+  inputs false-pathed in the SDC as synchronised; hold slack 0.110 ns, setup 13.2 ns
+  (seq_flow, `signoff sim` on 2026-12-23).
+- The flow's check_antennas report (reports/.../drt_antennas.log) is an empty file when clean,
+  so it can't tell a clean run from a report that was never written. Fix: the figure is the
+  flow's own last "ANT-0002 Found N net violations" line in 5_2_route.log, and figures.py fails
+  unless it agrees with the pin count, with that report being empty or not, and with a second
+  check_antennas on 6_final.odb (flow/reports.tcl).
