@@ -47,8 +47,8 @@ variable-gain amplifier based on new approximated exponential equation, "Circuit
 implementation"): its own u^2 coefficient, Ibias/(8 I0), only fits the former.
 
 A fixed 40 uA a side from IB joins each stage's pair and loads, which narrows each stage's
-range. The DAC's step is IREF/10 (u reaches +/-1.43), which brings the law to 45.6-47.0 dB
-within +/-1.5 dB of one line at every corner, over codes 0-61 or 0-62.
+range. The DAC's step is IREF/10 (u reaches +/-1.43), which keeps the law within +/-1.5 dB of
+one line over more than 45 dB at every corner (gain_law_range_stretch in the table).
 
 ![Gain law at the five corners](gainlaw.png)
 
@@ -83,12 +83,14 @@ the correction clamps for large offsets; the VGA's gain there is ~0.1.
 While TEST is high the sequencer turns the mean-current loop off and, at codes 8, 20, 32
 and 44, holds the test current off, on and off for 32 clock cycles each. The reading at
 each code is the output at the end of the on half-step less the mean of the two off
-half-steps, over 20 uA. It agrees with the 1 MHz transimpedance within 0.53 dB at worst
-(ss_cold). The VGA offset loop takes under 1 % of a 640 ns half-step.
+half-steps, over 20 uA. The table's test_mode_error row compares it with the 1 MHz
+transimpedance at each of the four codes.
 
 ## Layout of the core
 
 ![vga_stage (left) and gain_ctrl (right)](core_layout.png)
+
+From the CI run of 7b1a647 (signoff run of each cell, extracted):
 
 | cell | size | area | wiring (pex) |
 |---|---|---|---|
