@@ -68,6 +68,7 @@ Bden dend 0 v = v(sel) > 0.5 ? v(oden) : v(qden)
 
 .control
 pre_osdi ormtia.osdi
+option reltol=1e-5
 save vdd outp outn step busy done f0 f1 f2 f3 f4 f5 f6 f7
 tran 1n 36.4u 0 1n
 let vsup = mean(v(vdd))
