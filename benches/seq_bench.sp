@@ -42,11 +42,13 @@ Va0 a0 0 pwl(0 {vdd} 35800n {vdd} 35800.1n 0)
 .model to_level dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 Ain [clk rst_n test a0 a1 a2 a3 a4 a5] [dclk drst dtest da0 da1 da2 da3 da4 da5] to_logic
 Aseq [da5 da4 da3 da2 da1 da0 dtest drst dclk]
-+ [df7 df6 df5 df4 df3 df2 df1 df0 ddone dbusy dsid3 dsid2 dsid1 dsid0 dstep dden dten
++ [df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0
++ ddone dbusy dsid3 dsid2 dsid1 dsid0 dstep dden dten
 + dc5 dc4 dc3 dc2 dc1 dc0] seq_check
 Aout [dc0 dc1 dc2 dc3 dc4 dc5 dten dden dstep dbusy ddone]
 + [q0 q1 q2 q3 q4 q5 qten qden step busy done] to_level
-Afail [df0 df1 df2 df3 df4 df5 df6 df7] [f0 f1 f2 f3 f4 f5 f6 f7] to_level
+Afail [df0 df1 df2 df3 df4 df5 df6 df7 df8 df9 df10 df11 df12 df13 df14 df15]
++ [f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15] to_level
 
 * Selectors: 0 takes the sequencer, 1 the override sources (AC runs after the transient)
 Vsel sel 0 0
@@ -69,14 +71,14 @@ Bden dend 0 v = v(sel) > 0.5 ? v(oden) : v(qden)
 .control
 pre_osdi ormtia.osdi
 option reltol=1e-5
-save vdd outp outn step busy done f0 f1 f2 f3 f4 f5 f6 f7
+save vdd outp outn step busy done f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 tran 1n 36.4u 0 1n
 let vsup = mean(v(vdd))
 
 * CHECKER: its count at the end
 let logic_failures = 0
 let bit = 0
-while bit < 8
+while bit < 16
   meas tran fbit find v(f$&bit) at=36.3u
   let logic_failures = logic_failures + 2^bit * floor(fbit / vsup + 0.5)
   let bit = bit + 1

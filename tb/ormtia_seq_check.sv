@@ -1,13 +1,13 @@
 // ormtia_seq with a checker of its outputs, for ngspice's d_cosim (Verilator, one input and
 // one output vector). The checker predicts every output on every clock edge from the inputs
-// alone and counts each output that differs into FAILURES (saturating at 255); it is never reset.
+// alone and counts each output that differs into FAILURES (saturating at 65535); it is never reset.
 `timescale 1ns / 1ps
 
 module ormtia_seq_check #(
   parameter int N_HOLD = 32          // cycles per half-step, as the sequencer's
 ) (
   input  logic [8:0]  pins_in,       // {AGC_CODE[5:0], TEST, RST_N, CLK}
-  output logic [22:0] pins_out       // {FAILURES[7:0], DONE, BUSY, STEP_ID[3:0], STEP, DC_EN, TEST_EN, CODE[5:0]}
+  output logic [30:0] pins_out       // {FAILURES[15:0], DONE, BUSY, STEP_ID[3:0], STEP, DC_EN, TEST_EN, CODE[5:0]}
 );
 
   // PORTS
@@ -19,7 +19,7 @@ module ormtia_seq_check #(
   logic [5:0] code;
   logic       test_en, dc_en, step, busy, done;
   logic [3:0] step_id;
-  logic [7:0] failures;
+  logic [15:0] failures;
 
   assign pins_out = {failures, done, busy, step_id, step, dc_en, test_en, code};
 
@@ -156,7 +156,7 @@ module ormtia_seq_check #(
 
   // never reset: RST_N is part of the scenario
   initial begin
-    failures = 8'd0;
+    failures = 16'd0;
     primed   = 1'b0;
     edges    = 0;
     prints   = 0;
@@ -187,7 +187,7 @@ module ormtia_seq_check #(
     n = primed ? misses(got, judged) : 0;
     if (n > 0) begin
       total    = int'(failures) + n;
-      failures <= (total > 255) ? 8'd255 : 8'(total);
+      failures <= (total > 65535) ? 16'hffff : 16'(total);
       if (prints < MAX_PRINTS)
         $display("seq_check: edge %0d (%s, cycle %0d): CODE %0d TEST_EN %0d DC_EN %0d STEP %0d STEP_ID %0d BUSY %0d DONE %0d; expected CODE %s TEST_EN %0d DC_EN %0d STEP %0d STEP_ID %s BUSY %0d DONE %0d",
                  edges, running ? phase.name() : "HELD", cycles, code, test_en, dc_en, step,
