@@ -15,7 +15,7 @@ DRAWN     := vga_stage gain_ctrl
 EXTRACTED := vga_stage_ac gain_ctrl_k ac_max gainlaw
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch reset-test flow docs clean
+.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch reset-test seq-bench flow docs clean
 
 all: cosim
 
@@ -68,6 +68,10 @@ lint:
 # SEQUENCER RESET TEST (Icarus), as the bench seq_reset runs it
 reset-test:
 	bash tb/reset_test.sh build/reset-test
+
+# SEQUENCER'S SELF-CHECKING BENCH (d_cosim, Verilator, the Verilog-A model), as seq_bench runs it
+seq-bench:
+	bash tb/seq_bench.sh build/seq-bench
 
 # ROUTED SEQUENCER (ORFS, sky130hd) with its timing, DRC, LVS and antenna figures, as seq_flow runs it
 flow:

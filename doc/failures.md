@@ -368,3 +368,22 @@ headers (marked scratch), made on 2026-12-23.
   flow's own last "ANT-0002 Found N net violations" line in 5_2_route.log, and figures.py fails
   unless it agrees with the pin count, with that report being empty or not, and with a second
   check_antennas on 6_final.odb (flow/reports.tcl).
+
+## Sequencer self-checking bench
+
+- First build of the checker library: `ngspice vlnggen tb/ormtia_seq_check.sv rtl/ormtia_seq.sv`
+  wrote a library named `.so` (hidden, no base name). Cause: vlnggen takes the library's name
+  from its first argument ending in `.v`, and there was none. Fix: tb/seq_bench.sh links the
+  checker as cosim/ormtia_seq_check.v and passes that first (ormtia_seq_check.so).
+- First run of benches/seq_bench.sp (plain ngspice, tt): every line of the .control section that
+  used `{vdd}` failed ("vector vdd is not available") and failures printed empty. Cause: a
+  .param is not substituted inside .control in a plain ngspice run. Fix: vsup = mean(v(vdd)).
+- Same run: `sum()` does not exist in ngspice's control language, so the STEP and DONE counts
+  were empty. Fix: mean(x) * length(x), rounded.
+- A planted mutant with no STEP pulse (scratch copy, tt): each `meas ... when v(step)` failed and
+  the reading lines that used it errored, so the figure would have been a crash, not a count.
+  Fix: tstep is set to -1 before each measure (a failed measure keeps its old value); a missing
+  pulse fails that sequence's four readings, and tb/seq_bench.sh treats only those measure
+  errors as expected (any other ngspice error exits 1).
+- Failure count, first cut 8 bits saturating at 255: the planted fourth-code fault read 255 (tt),
+  hiding its true 288 CODE misses. Fix: 16 bits (pins_out 31 bits, inside the shim's 32).
