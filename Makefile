@@ -9,13 +9,14 @@ CODES   ?= 0:63
 CORNER  ?= tt
 
 COSIM_LIB := build/cosim/ormtia_seq_cosim.so
+MODEL_OSDI := build/model/ormtia.osdi
 RTL       := rtl/ormtia_seq.sv
 
 DRAWN     := vga_stage gain_ctrl
 EXTRACTED := vga_stage_ac gain_ctrl_k ac_max gainlaw
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch clean
+.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch model model-check clean
 
 all: cosim
 
@@ -81,6 +82,22 @@ gainlaw:
 
 testmode: cosim
 	$(SIM) testmode --corner $(CORNER)
+
+# VERILOG-A MODEL, for benches that load it (model/ormtia_afe.spice)
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ormtia.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# Model against transistors at one corner: parameters from that corner's block circuits
+model-check: layout
+	$(SIM) model --corner $(CORNER) --samples 0 --out build/model_check > build/model_check_$(CORNER).log
+	cp build/model_check/spec/model/$(CORNER)/model_check.csv build/model_check_$(CORNER).csv
+	@awk -F, 'NR > 1 {error = $$5 < 0 ? -$$5 : $$5; if (error > worst) {worst = error; code = $$1}} \
+	  END {printf "worst |model - transistors| at $(CORNER): %.3f dB at code %d\n", worst, code}' \
+	  build/model_check_$(CORNER).csv
+	@echo "gain of both against code: build/model_check_$(CORNER).csv"
 
 # WHAT CI RUNS
 test: lint unit cosim layout

@@ -1,8 +1,4 @@
-"""Verilog-A model of ormtia_afe against its transistors at one corner.
-
-Run by signoff as the command bench "model": the block circuits give the model's parameters,
-then the model and the transistor chain are compared on the 1 MHz transimpedance at every code.
-"""
+"""Verilog-A model against the transistors at one corner: block fits, then both chains at every code."""
 
 import math
 import os

@@ -27,7 +27,7 @@ module ormtia(VDD, VSS, IREF, IPD, OUTP, OUTN, CODE0, CODE1, CODE2, CODE3, CODE4
 
     // GAIN CORE (gain_ctrl): IC1,2 = ibias -/+ steer ictrl + ictrl^2/(8 i0), k = ibias/(4 i0)
     parameter real ibias = 21.827e-6 from (0:inf);         // A, least squares of IC1 and IC2 over the code sweep
-    parameter real i0 = 9.72e-6 from (0:inf);              // A, squarer current, same fit
+    parameter real i0 = 9.7257e-6 from (0:inf);            // A, squarer current, same fit
     parameter real steer = 1.0006 from (0:inf);            // IC2 - IC1 over 2 ictrl, same fit
 
     // VGA STAGES (vga_stage): pair Ip = ratio tail_copy IC2 + i_fixed a side, load Il = ratio IC1 + i_fixed;
@@ -35,27 +35,27 @@ module ormtia(VDD, VSS, IREF, IPD, OUTP, OUTN, CODE0, CODE1, CODE2, CODE3, CODE4
     parameter real stage_ratio = 10 from (0:inf);          // tail 20 IC2 over two sides, loads 10 IC1 (vga_stage)
     parameter real i_fixed = 40e-6 from [0:inf);           // A, fixed current a side from IB (vga_stage)
     parameter real slope = 1.3 from (0:inf);               // subthreshold slope factor the fits take
-    parameter real stage1_ispec = 42.3e-6 from (0:inf);    // A, specific current of pair and loads, stage 1 AC at every code
-    parameter real stage1_lambda = 0.34 from [0:inf);      // 1/V, output conductance over node current, same fit
-    parameter real stage1_tail_copy = 0.971 from (0:inf);  // tail over 20 IC2 (0.91-0.95 at code 63), same fit
-    parameter real stage1_cout = 280e-15 from (0:inf);     // F, output node, from the stage's poles at codes 0, 32, 63
-    parameter real stage2_ispec = 48.9e-6 from (0:inf);    // A, as stage 1, stage 2 driven by stage 1
-    parameter real stage2_lambda = 0.42 from [0:inf);      // 1/V
-    parameter real stage2_tail_copy = 0.981 from (0:inf);
-    parameter real stage2_cout = 280e-15 from (0:inf);     // F
+    parameter real stage1_ispec = 42.23e-6 from (0:inf);   // A, specific current of pair and loads, stage 1 AC at every code
+    parameter real stage1_lambda = 0.3396 from [0:inf);    // 1/V, output conductance over node current, same fit
+    parameter real stage1_tail_copy = 0.9707 from (0:inf); // tail over 20 IC2, same fit
+    parameter real stage1_cout = 222.4e-15 from (0:inf);   // F, output node: mean over the stage's poles at codes 0, 32, 63
+    parameter real stage2_ispec = 48.86e-6 from (0:inf);   // A, as stage 1, stage 2 driven by stage 1
+    parameter real stage2_lambda = 0.4211 from [0:inf);    // 1/V
+    parameter real stage2_tail_copy = 0.9806 from (0:inf);
+    parameter real stage2_cout = 210.9e-15 from (0:inf);   // F
 
     // TIA (tia, tia_ref): REF - OUT = tia_z H(s) i, H of second order, with the photodiode of the benches
-    parameter real tia_z = 831.6 from (0:inf);             // ohm, at 1 MHz (tia_ac circuit)
-    parameter real tia_f0 = 1.2e9 from (0:inf);            // Hz, natural frequency, fitted to the tia_ac response
-    parameter real tia_q = 0.8 from (0:inf);               // quality factor, same fit
-    parameter real tia_vout = 1.167;                       // V, dark trip point, IN, OUT and REF (tia_ac)
+    parameter real tia_z = 828.1 from (0:inf);             // ohm, at 1 MHz (tia_ac circuit, dcoc and testgen on IPD)
+    parameter real tia_f0 = 1.0758e9 from (0:inf);         // Hz, natural frequency, fitted to the tia_ac response
+    parameter real tia_q = 0.7436 from (0:inf);            // quality factor, same fit
+    parameter real tia_vout = 1.1679;                      // V, dark trip point, IN, OUT and REF (tia_ac)
     parameter real tia_rin = 1 from (0:inf);               // ohm, input resistance of the model, below the real ~100
 
     // BUFFER (outbuf): two followers into the bench's load
     parameter real buffer_gain = 0.9707 from (0:inf);      // (OUTP - OUTN)/(INP - INN) at code 32
-    parameter real buffer_f = 2.0e9 from (0:inf);          // Hz, its pole with buffer_cload on each output
+    parameter real buffer_f = 2.3045e9 from (0:inf);       // Hz, its pole with buffer_cload on each output
     parameter real buffer_cload = 200e-15 from (0:inf);    // F, load the pole was taken with
-    parameter real out_cm = 0.48;                          // V, output common mode at code 32
+    parameter real out_cm = 0.4815;                        // V, output common mode at code 32
 
     // MEAN-CURRENT LOOP (dcoc): integrator of REF - OUT into a sink on IPD, standing source, reset when DC_EN = 0
     parameter real dcoc_fu = 37e3 from (0:inf);            // Hz, loop unity gain (dcoc_loop, 5 uA of light, tt)
