@@ -193,6 +193,24 @@ def corner_frequency(freq, magnitude):
     return math.exp(math.log(freq[k - 1]) + t * (math.log(freq[k]) - math.log(freq[k - 1])))
 
 
+def fit_capacitances(g_out1, g_out2, f1, f2, gain2):
+    """Output capacitances of both stages and stage 2's gate-drain (Miller) capacitance.
+
+    At each code a stage's pole is its output conductance over its capacitance: stage 1 sees
+    c1 + cm (1 + A2), stage 2 c2 + cm. Least squares over the codes; each must be positive.
+    """
+    g_out1, g_out2, f1, f2, gain2 = (np.asarray(v, dtype=float) for v in (g_out1, g_out2, f1, f2, gain2))
+    if not (g_out1.size >= 2 and g_out1.size == g_out2.size == f1.size == f2.size == gain2.size):
+        raise MeasureError("capacitance fit needs two codes or more, both stages' poles at each")
+    rows = np.vstack([np.column_stack([np.ones_like(f1), np.zeros_like(f1), 1 + gain2]),
+                      np.column_stack([np.zeros_like(f2), np.ones_like(f2), np.ones_like(f2)])])
+    measured = np.concatenate([g_out1 / (2 * math.pi * f1), g_out2 / (2 * math.pi * f2)])
+    (c1, c2, miller), *_ = np.linalg.lstsq(rows, measured, rcond=None)
+    if not (c1 > 0 and c2 > 0 and miller > 0):
+        raise MeasureError(f"capacitance fit failed (c1 {c1:g} F, c2 {c2:g} F, Miller {miller:g} F)")
+    return c1, c2, miller
+
+
 def worst_error(codes, errors_db):
     """Largest |error| and its code; the first such code on a tie."""
     errors = np.abs(np.asarray(errors_db, dtype=float))
@@ -299,23 +317,26 @@ def characterise(folder, header, netlist, temp, log):
     stage1, errors1 = fit_stage(ic1a, ic2a, gain1, vt)
     stage2, errors2 = fit_stage(ic1b, ic2b, gain2, vt)
 
-    couts = {1: [], 2: []}
+    poles = {"g_out1": [], "g_out2": [], "f1": [], "f2": [], "gain2": []}
     buffer_f = None
     for code in POLE_CODES:
         freq, (a1, a2, ab) = read_wrdata(folder / f"blocks_sweep_{code}.txt", 3)
-        for stage, params, ic1, ic2, magnitude in ((1, stage1, ic1a, ic2a, a1), (2, stage2, ic1b, ic2b, a2)):
-            _, g_out = stage_conductances(params, ic1[code], ic2[code], vt)
-            couts[stage].append(g_out / (2 * math.pi * corner_frequency(freq, magnitude)))
+        poles["g_out1"].append(stage_conductances(stage1, ic1a[code], ic2a[code], vt)[1])
+        poles["g_out2"].append(stage_conductances(stage2, ic1b[code], ic2b[code], vt)[1])
+        poles["f1"].append(corner_frequency(freq, a1))
+        poles["f2"].append(corner_frequency(freq, a2))
+        poles["gain2"].append(stage_gain(stage2, ic1b[code], ic2b[code], vt))
         if code == MID_CODE:
             buffer_f = corner_frequency(freq, ab)
+    cout1, cout2, miller = fit_capacitances(**poles)
 
     params = {
         "ilsb": ilsb, "code_mid": code_mid,
         "ibias": ibias, "i0": i0, "steer": steer,
         "stage1_ispec": stage1[0], "stage1_lambda": stage1[1], "stage1_tail_copy": stage1[2],
-        "stage1_cout": float(np.mean(couts[1])),
+        "stage1_cout": cout1,
         "stage2_ispec": stage2[0], "stage2_lambda": stage2[1], "stage2_tail_copy": stage2[2],
-        "stage2_cout": float(np.mean(couts[2])),
+        "stage2_cout": cout2, "stage2_miller": miller,
         "tia_z": tia_z, "tia_f0": tia_f0, "tia_q": tia_q, "tia_vout": vout,
         "buffer_gain": gain_buffer[MID_CODE], "buffer_f": buffer_f, "out_cm": out_cm[MID_CODE],
     }
@@ -330,12 +351,14 @@ def characterise(folder, header, netlist, temp, log):
         report[f"stage{stage}_ispec_ua"] = ispec * 1e6
         report[f"stage{stage}_lambda_per_v"] = lam
         report[f"stage{stage}_tail_copy"] = tail_copy
-        report[f"stage{stage}_cout_ff"] = 1e15 * np.mean(couts[stage])
-        report[f"stage{stage}_cout_spread_ff"] = 1e15 * (np.max(couts[stage]) - np.min(couts[stage]))
+        report[f"stage{stage}_cout_ff"] = 1e15 * (cout1, cout2)[stage - 1]
         report[f"stage{stage}_fit_err_db"] = float(np.max(np.abs(errors)))
         if report[f"stage{stage}_fit_err_db"] > STAGE_FIT_LIMIT_DB:
             raise MeasureError(f"stage {stage} law misses its own data by "
                                f"{report[f'stage{stage}_fit_err_db']:.2f} dB")
+    report["stage2_miller_ff"] = 1e15 * miller
+    for stage in (1, 2):
+        report[f"stage{stage}_pole_mhz_code63"] = poles[f"f{stage}"][-1] / 1e6
     report.update({"buffer_gain": gain_buffer[MID_CODE], "buffer_bw_mhz": buffer_f / 1e6,
                    "out_cm_v": out_cm[MID_CODE]})
     return params, report, ictrl

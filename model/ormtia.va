@@ -38,11 +38,12 @@ module ormtia(VDD, VSS, IREF, IPD, OUTP, OUTN, CODE0, CODE1, CODE2, CODE3, CODE4
     parameter real stage1_ispec = 42.23e-6 from (0:inf);   // A, specific current of pair and loads, stage 1 AC at every code
     parameter real stage1_lambda = 0.3396 from [0:inf);    // 1/V, output conductance over node current, same fit
     parameter real stage1_tail_copy = 0.9707 from (0:inf); // tail over 20 IC2, same fit
-    parameter real stage1_cout = 222.4e-15 from (0:inf);   // F, output node: mean over the stage's poles at codes 0, 32, 63
+    parameter real stage1_cout = 194.3e-15 from (0:inf);   // F, output node to ground, from both stages' poles at codes 0, 32, 63
     parameter real stage2_ispec = 48.86e-6 from (0:inf);   // A, as stage 1, stage 2 driven by stage 1
     parameter real stage2_lambda = 0.4211 from [0:inf);    // 1/V
     parameter real stage2_tail_copy = 0.9806 from (0:inf);
-    parameter real stage2_cout = 210.9e-15 from (0:inf);   // F
+    parameter real stage2_cout = 199.5e-15 from (0:inf);   // F, same fit
+    parameter real stage2_miller = 11.4e-15 from [0:inf);  // F, stage 2 pair's gate to drain, same fit
 
     // TIA (tia, tia_ref): REF - OUT = tia_z H(s) i, H of second order, with the photodiode of the benches
     parameter real tia_z = 828.1 from (0:inf);             // ohm, at 1 MHz (tia_ac circuit, dcoc and testgen on IPD)
@@ -137,6 +138,7 @@ module ormtia(VDD, VSS, IREF, IPD, OUTP, OUTN, CODE0, CODE1, CODE2, CODE3, CODE4
         g_out1 = gm_ekv(il1, stage1_ispec, slope, vt) + stage1_lambda * (ip1 + il1);
         I(stage1) <+ g_out1 * V(stage1) - gm_pair1 * V(tia_x);
         I(stage1) <+ stage1_cout * ddt(V(stage1));
+        I(stage1) <+ stage2_miller * ddt(V(stage1) + V(stage2));
 
         // STAGE 2
         ip2 = stage_ratio * stage2_tail_copy * ic2 + scale * i_fixed;
@@ -145,6 +147,7 @@ module ormtia(VDD, VSS, IREF, IPD, OUTP, OUTN, CODE0, CODE1, CODE2, CODE3, CODE4
         g_out2 = gm_ekv(il2, stage2_ispec, slope, vt) + stage2_lambda * (ip2 + il2);
         I(stage2) <+ g_out2 * V(stage2) - gm_pair2 * V(stage1);
         I(stage2) <+ stage2_cout * ddt(V(stage2));
+        I(stage2) <+ stage2_miller * ddt(V(stage2) + V(stage1));
 
         // BUFFER
         r_out = 1 / (2 * `M_PI * buffer_f * buffer_cload);

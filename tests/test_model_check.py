@@ -196,3 +196,25 @@ def test_model_gain_is_its_equations(tmp_path):
         stage1 = model_check.stage_gain((40e-6, 0.3, 0.97), ic1, ic2, vt)
         stage2 = model_check.stage_gain((50e-6, 0.4, 0.98), ic1, ic2, vt)
         assert gain == pytest.approx(800.0 * stage1 * stage2 * 0.9, rel=2e-3), f"code {code:.0f}"
+
+
+# POLES
+
+def test_capacitance_fit_returns_node_and_miller():
+    g_out1 = np.array([4.8e-3, 2.7e-3, 1.4e-3])
+    g_out2 = np.array([5.2e-3, 2.9e-3, 1.5e-3])
+    gain2 = np.array([0.22, 0.93, 3.2])
+    f1 = g_out1 / (2 * math.pi * (200e-15 + 12e-15 * (1 + gain2)))
+    f2 = g_out2 / (2 * math.pi * (190e-15 + 12e-15))
+    c1, c2, miller = model_check.fit_capacitances(g_out1, g_out2, f1, f2, gain2)
+    assert (c1, c2, miller) == pytest.approx((200e-15, 190e-15, 12e-15), rel=1e-6)
+
+
+def test_capacitance_fit_refuses_a_pole_that_rises_with_gain():
+    g_out1 = np.array([4.8e-3, 2.7e-3, 1.4e-3])
+    g_out2 = np.array([5.2e-3, 2.9e-3, 1.5e-3])
+    gain2 = np.array([0.22, 0.93, 3.2])
+    f1 = g_out1 / (2 * math.pi * (300e-15 - 30e-15 * (1 + gain2)))
+    f2 = g_out2 / (2 * math.pi * 190e-15)
+    with pytest.raises(MeasureError):
+        model_check.fit_capacitances(g_out1, g_out2, f1, f2, gain2)
