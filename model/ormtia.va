@@ -1,5 +1,5 @@
 // ormtia_afe as equations: TIA, DAC, gain core, two VGA stages, buffer, mean-current loop, test current
-// Ports as spice/ormtia_afe.spice. Small-signal chain plus the slow loop's DC; no offsets, no noise.
+// Ports as spice/ormtia_afe.spice. It carries the small-signal chain and the slow loop's DC, with no offset and no noise.
 // Default parameters: benches/model_check.py fitted at tt (1.8 V, 27 C) on the extracted core.
 `include "constants.vams"
 `include "disciplines.vams"
