@@ -73,7 +73,7 @@ def full_replica(text):
 
 
 def currents(code):
-    ictrl = (code - 31.5) * 10e-6 / 11
+    ictrl = (code - 31.5) * 1e-6
     return (22e-6 - ictrl + ictrl ** 2 / 80e-6, 22e-6 + ictrl + ictrl ** 2 / 80e-6)
 
 

@@ -11,7 +11,7 @@ vga_offset loop: response to a step of input offset
 .include ../spice/outbuf.spice
 .include ../spice/vga_offset.spice
 .param code = 63
-.param ictrl = {(code - 31.5)*10u/11}
+.param ictrl = {(code - 31.5)*1u}
 .param ic1v = {22u - ictrl + ictrl*ictrl/80u}
 .param ic2v = {22u + ictrl + ictrl*ictrl/80u}
 VDD vdd 0 {vdd}

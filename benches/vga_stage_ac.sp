@@ -9,7 +9,7 @@ vga_stage small-signal gain, bandwidth and output capacitance
 .include ../spice/outbuf.spice
 .include ../spice/vga_offset.spice
 .param code = 63
-.param ictrl = {(code - 31.5)*10u/11}
+.param ictrl = {(code - 31.5)*1u}
 .param ic1v = {22u - ictrl + ictrl*ictrl/80u}
 .param ic2v = {22u + ictrl + ictrl*ictrl/80u}
 .param sig = 1

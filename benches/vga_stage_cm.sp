@@ -7,7 +7,7 @@ vga_stage common-mode loop step response
 * within 10 % of its peak excursion, in ns
 .include ../spice/vga_stage.spice
 .param code = 63
-.param ictrl = {(code - 31.5)*10u/11}
+.param ictrl = {(code - 31.5)*1u}
 .param ic1v = {22u - ictrl + ictrl*ictrl/80u}
 .param ic2v = {22u + ictrl + ictrl*ictrl/80u}
 VDD vdd 0 {vdd}

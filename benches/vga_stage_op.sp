@@ -1,6 +1,6 @@
 vga_stage operating point: tail headroom, load current and PMOS source budget
 * stage 1 (inputs at 1.1 V) -> stage 2 -> outbuf with 200 fF loads, vga_offset around the stages
-* IC1/IC2 from the gain law: Ictrl = (code - 31.5) IREF/11, IC1,2 = 22u -/+ Ictrl + Ictrl^2/80u
+* IC1/IC2 from the gain law: Ictrl = (code - 31.5) IREF/10, IC1,2 = 22u -/+ Ictrl + Ictrl^2/80u
 * IB 10 uA into each block; each block fed from its own supply source to read its current
 * figures: tail Vds - Vdsat in mV at codes 0, 32, 63 (both stages); each load's current
 * against 10 (IC1 + 4 uA) in % (worst of the four loads) at codes 0, 6, 12 and 58-63; the
@@ -14,7 +14,7 @@ vga_stage operating point: tail headroom, load current and PMOS source budget
 .include ../spice/vga_offset.spice
 .include twins.inc
 .param code = 63
-.param ictrl = {(code - 31.5)*10u/11}
+.param ictrl = {(code - 31.5)*1u}
 .param ic1v = {22u - ictrl + ictrl*ictrl/80u}
 .param ic2v = {22u + ictrl + ictrl*ictrl/80u}
 VDD vdd 0 {vdd}

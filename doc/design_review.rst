@@ -94,7 +94,8 @@ First review
      - With |u| <= 1.19 the ideal law spans 44.6 dB: the 45 dB stretch was out of
        reach by construction.
      - Low
-     - Ilsb = IREF/11, |u| <= 1.30, 49.1 dB ideal.
+     - Ilsb = IREF/11, |u| <= 1.30, 49.1 dB ideal; later IREF/10 (|u| <= 1.43), since
+       the fixed stage current narrowed the built law (design failures, 45 dB stretch).
      - gainlaw at every corner
 
 Second review

@@ -103,9 +103,9 @@ def limit_text(row):
     unit = row.get("unit", "")
     parts = []
     if "min" in row:
-        parts.append(f">= {number(row['min'])}")
+        parts.append(f">= {row['min']:g}")
     if "max" in row:
-        parts.append(f"<= {number(row['max'])}")
+        parts.append(f"<= {row['max']:g}")
     if not parts:
         return "reported"
     text = ", ".join(parts) + (f" {unit}" if unit else "")
@@ -133,7 +133,14 @@ def summary(row, values, pending, config):
     corners = [(w, v) for w, v in found if "sample" not in w]
     suffix = f" {unit}" if unit else ""
     result = {}
-    if samples:
+    if row.get("statistic"):
+        low = min(v for _, v in found)
+        high = max(v for _, v in found)
+        count = row.get("samples", "")
+        result["tt"] = f"{number(low)} to {number(high)}{suffix}"
+        result["worst"] = f"{row['statistic']} of {count} samples"
+        judged = found
+    elif samples:
         low = min(v for _, v in samples)
         high = max(v for _, v in samples)
         result["tt"] = f"{number(low)} to {number(high)}{suffix}"
@@ -169,7 +176,7 @@ def summary(row, values, pending, config):
 
 def markdown(header, lines):
     out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    out += ["| " + " | ".join(cell.replace("|", "/") for cell in line) + " |" for line in lines]
+    out += ["| " + " | ".join(cell.replace("|", "\\|") for cell in line) + " |" for line in lines]
     return "\n".join(out)
 
 

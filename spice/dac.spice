@@ -1,7 +1,7 @@
-* dac: 6-bit offset-binary current DAC, Ictrl = (code - 31.5) Ilsb, Ilsb = IREF/11
-* CODE0 (LSB) to CODE5: 0 / VDD logic in; IOUT: current out of the pin, -28.6 to +28.6 uA,
+* dac: 6-bit offset-binary current DAC, Ictrl = (code - 31.5) Ilsb, Ilsb = IREF/10
+* CODE0 (LSB) to CODE5: 0 / VDD logic in; IOUT: current out of the pin, -31.5 to +31.5 uA,
 * compliance 0.4-1.1 V; IB: 10 uA in
-* 96 uA from VDD: 57.3 uA of binary sources (always on), 28.6 uA of offset, 10 uA reference
+* 105 uA from VDD: 63 uA of binary sources (always on), 31.5 uA of offset, 10 uA reference
 .subckt dac VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 IOUT IB
 * junctions: xschem's sky130 finger formula, 0.29 um diffusion
 
@@ -14,7 +14,7 @@ XNP xp IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=44 L=8 nf=22 ad=6.38 as=6.96 pd=
 XNPC pd pd xp xp sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * PMOS SOURCES
-* Unit: one 4/4 finger per Ilsb, Vov ~0.2 V; the diode is 11 units
+* Unit: one 4/4 finger per Ilsb, Vov ~0.2 V; the diode is 10 units
 XPD pd pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=4 nf=10 ad=6.38 as=6.38 pd=46.8 ps=46.8
 XS0 s0 pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS1 s1 pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

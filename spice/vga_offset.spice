@@ -23,9 +23,10 @@ XRN SENN GN VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 * Pair: weak inversion at ~39 nA a side, Gm ~1 uS; L 8 for the OTA's DC gain (~100)
 XMSP D1 GP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSN VI GN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Mirror: diode on the SENP side, so VI rises when SENP > SENN; L 8 for output resistance
-XMPD D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPO VI D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Mirror: diode on the SENP side, so VI rises when SENP > SENN; L 16 for output resistance
+* (at L 8 the OTA's own offset split stage 2's loads by ~1.3 % at code 63)
+XMPD D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPO VI D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Integrating cap: lvt PMOS, VI to VDD; VI rests near VR (Vsg 0.63-0.70 V over the codes, 0.82-0.87 V
 * at ss_cold), just past threshold: 9.9-11.3 pF at tt, 9.0-11.3 pF over the corners (17 pF only
 * when fully inverted); VI follows VDD as VR does, so supply ripple stays common mode
