@@ -1,6 +1,6 @@
-"""Copy of the routed GDS for KLayout's sky130 deck, which reads no pin shapes: each metal's
-pin shapes (datatype 16), the only ones that the flow draws on a port, copied to drawing (20).
-Usage: drc_input.py IN.gds OUT.gds TOP"""
+# Usage: drc_input.py IN.gds OUT.gds TOP
+# KLayout's sky130 deck reads no pin shapes, and the flow draws a port's metal only as pin
+# (datatype 16), so each metal's pin shapes are copied to drawing (20)
 import sys
 
 import klayout.db as db

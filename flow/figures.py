@@ -1,6 +1,4 @@
-"""Figures of the routed sequencer, each read from a report that flow/run.sh leaves in WORK.
-A missing report or a line that does not parse is an error (exit 1), never a zero.
-Usage: figures.py WORK"""
+# Usage: figures.py WORK. A missing report or a line that does not parse exits 1, never a zero
 import json
 import re
 import sys

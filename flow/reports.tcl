@@ -1,5 +1,3 @@
-# Reports of the routed sequencer for flow/figures.py: timing.rpt, antenna.rpt, and
-# ormtia_seq_lvs.v (the flow's netlist with supplies and every cell, for netgen)
 # Environment: RESULTS (the flow's results), OUT (the reports), LIB_SLOW, LIB_FAST
 set results $::env(RESULTS)
 set out     $::env(OUT)

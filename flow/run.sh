@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Routed test sequencer: the stock ORFS flow on sky130hd (flow/config.mk), then its timing,
-# KLayout DRC, Magic-netgen LVS and antenna reports, and the figures read from them.
 # Usage: flow/run.sh [WORK_DIR]   (default $SIGNOFF_DIR/flow, else build/flow); NUM_CORES=2
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"

@@ -1,14 +1,14 @@
 * vga_stage: one dB-linear gain stage, OUTP - OUTN = +sqrt((IC2 + 4u)/(IC1 + 4u)) (INP - INN)
 * VDD VSS supplies; INP INN inputs (common mode 1.0-1.3 V); OUTP OUTN outputs (VDD - Vgs,load)
-* IC1 IC2 gain currents sourced in (3.6-60.8 uA); IB 10 uA sourced in (CMFB and fixed currents)
-* Draws 1.44 mA at code 0 and 1.34 mA at code 63 (tt), 4 (IC1 + 4 uA) of it in the replica
+* IC1 IC2 gain currents sourced in (2.9-65.9 uA); IB 10 uA sourced in (CMFB and fixed currents)
+* Draws 1.98 mA at code 0 and 1.37 mA at code 63 (tt), 4 (IC1 + 4 uA) of it in the replica
 * A fixed 40 uA a side from IB joins pair and loads, unlike the plan: the lvt devices leave square
 * law at the law's ends, which made the law too steep and the code-0 pair too weak for THD
 .subckt vga_stage VDD VSS INP INN OUTP OUTN IC1 IC2 IB
 * junctions: 0.29 um strips, ad=as=0.29*Wf*(nf+1)/2, pd=ps=(2*Wf+0.58)*(nf+1)/2
 
 * PAIR, one isolated p-well, body to the tail
-* Pair: W/L 24/0.25 (= loads, M = 1); Vgs 0.78 V at 648 uA keeps the tail out of triode at ss_cold
+* Pair: W/L 24/0.25 (= loads, M = 1); Vgs ~0.78 V at ~660 uA keeps the tail out of triode at ss_cold
 * Eight 3 um fingers: halves of four for the drawn ABBA, sources shared
 XM1 OUTN INP TAIL TAIL sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=8 ad=3.92 as=3.92 pd=29.6 ps=29.6
 XM2 OUTP INN TAIL TAIL sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=8 ad=3.92 as=3.92 pd=29.6 ps=29.6
@@ -16,7 +16,7 @@ XM2 OUTP INN TAIL TAIL sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=8 ad=3.92 as=3
 * LOADS, isolated p-wells, body to source
 * Well junctions to the deep n-well: in the extracted netlist only (Magic's area term, not
 * the kit's pw2dn: its diode stalls .op, and LVS refuses a capacitor standing in for it)
-* Load: W/L 24/0.25, 76-648 uA; gm ~1.2 mS at 76 uA sets the code-63 pole
+* Load: W/L 24/0.25, 69-699 uA; gm ~1.1 mS at 69 uA sets the code-63 pole
 XML1 VDD VDD OUTP OUTP sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
 XML2 VDD VDD OUTN OUTN sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=3.83 pd=29.6 ps=29.6
 
@@ -26,9 +26,9 @@ XML2 VDD VDD OUTN OUTN sky130_fd_pr__nfet_01v8_lvt W=24 L=0.25 nf=10 ad=3.83 as=
 XMLR VDD VDD REP REP sky130_fd_pr__nfet_01v8_lvt W=9.6 L=0.25 nf=4 ad=1.74 as=1.74 pd=13.5 ps=13.5
 
 * IC2 MIRROR: tail = 20 IC2
-* Diode: 3 fingers 5/0.5; Vgs ~0.65 V at 60.8 uA
+* Diode: 3 fingers 5/0.5; Vgs ~0.65 V at 65.9 uA
 XMD2 IC2 IC2 VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2
-* Tail: 60 fingers, 1.22 mA at code 63; copies 0.91-0.95 of 20 IC2 there (ss_cold to
+* Tail: 60 fingers, ~1.25 mA at code 63; copies 0.91-0.95 of 20 IC2 there (ss_cold to
 * ff_cold), since its Vds sits well under the diode's; the law takes the ratio in its fit
 XMT TAIL IC2 VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=60 ad=44.2 as=44.2 pd=323 ps=323
 * Gate hold: MIM 35 x 35 um, 2.47 pF (2.77 cap high, 2.19 cap low); the tail's Cgd fed the
@@ -36,7 +36,7 @@ XMT TAIL IC2 VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=60 ad=44.2 as=44.2 p
 XCT IC2 VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 
 * IC1 MIRROR: replica sink = 4 IC1, output sinks = 12 IC1, all of one 4/2 finger
-* Diode: two 4/2 fingers, Vov ~0.35 V at 60.8 uA
+* Diode: two 4/2 fingers, Vov ~0.35 V at 65.9 uA
 XMD1 IC1 IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 * Replica sinks: four twins of the diode, 4 IC1; L 2 holds them within ~1 % of the diode
 * at code 63, where REP sits ~0.6 V above it
@@ -50,7 +50,7 @@ XMS1 OUTP IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=2 nf=24 ad=14.5 as=14.5 pd=
 XMS2 OUTN IC1 VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=2 nf=24 ad=14.5 as=14.5 pd=107 ps=107
 
 * PMOS SOURCES, gates from the CMFB
-* Source: W/L 40/0.25, 608 uA at Vsd 0.55 V; short L for drain area
+* Source: W/L 40/0.25, ~620 uA at Vsd 0.55 V (code 63); short L for drain area
 XMP1 OUTP VG VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=10 ad=6.38 as=6.38 pd=47.2 ps=47.2
 XMP2 OUTN VG VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=10 ad=6.38 as=6.38 pd=47.2 ps=47.2
 
@@ -63,7 +63,7 @@ XMXR RX IB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ad=2.61 as=2.61 pd=20.6
 * Drop: diode from REP, 16 uA, own p-well (body to RX);
 * holds RX near the bias diode's 0.7 V, not REP's 1.2 V (XMXR read +5 % at 1.2 V)
 XMXC REP REP RX RX sky130_fd_pr__nfet_01v8_lvt W=16 L=0.25 nf=4 ad=2.9 as=2.9 pd=21.5 ps=21.5
-* Tail extra: 40 fingers, 80 uA, 40 uA a side; code-0 pair at 76 uA, law +/-10.5 dB a stage
+* Tail extra: 40 fingers, 80 uA, 40 uA a side; code-0 pair at 69 uA, law +/-11.5 dB a stage
 XMXT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=1 nf=40 ad=11.9 as=11.9 pd=94 ps=94
 
 * CMFB AMPLIFIER, 10 uA from IB, then a follower of 40 uA to VG

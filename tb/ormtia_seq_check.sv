@@ -1,6 +1,4 @@
-// ormtia_seq with a checker of its outputs, for ngspice's d_cosim (Verilator, one input and
-// one output vector). The checker predicts every output on every clock edge from the inputs
-// alone and counts each output that differs into FAILURES (saturating at 65535); it is never reset.
+// Test sequencer with a checker that counts every output differing from its prediction.
 `timescale 1ns / 1ps
 
 module ormtia_seq_check #(

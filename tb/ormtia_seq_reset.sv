@@ -1,5 +1,4 @@
-// Reset test of ormtia_seq (Icarus): output bits x or z in reset and after release.
-// Prints unknown_outputs = N, the bits unknown at some sample, summed over three cases.
+// Reset test of the test sequencer: output bits that are x or z in reset or after release.
 `timescale 1ns / 1ps
 
 module ormtia_seq_reset;

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Icarus reset test of rtl/ormtia_seq.sv: prints unknown_outputs = N, exits 1 on any failure.
 # Usage: tb/reset_test.sh [OUT_DIR]   (default $SIGNOFF_DIR, else build/reset-test)
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"

@@ -1,8 +1,4 @@
 #!/usr/bin/env bash
-# Self-checking bench of rtl/ormtia_seq.sv with the Verilog-A model (benches/seq_bench.sp):
-# builds the sequencer and its checker (tb/ormtia_seq_check.sv) for d_cosim with Verilator,
-# compiles model/ormtia.va with OpenVAF, runs the deck and prints failures = N and its parts.
-# Exits 1 when a build or the simulation fails.
 # Usage: tb/seq_bench.sh [OUT_DIR]   (default $SIGNOFF_DIR, else build/seq-bench)
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"

@@ -63,8 +63,9 @@ mismatch is 2.9 % sigma at code 63, and three resizings of the loop are in the f
 
 ## Set-up
 
-A fresh machine of this project's kind has the tools (ngspice 45, Verilator, the sky130A
-kit under $PDK_ROOT, and the sign-off command `signoff`). The main job and the tests:
+A fresh machine of this project's kind has the tools (ngspice 45, Verilator, Icarus
+Verilog, OpenVAF, Magic, Netgen, KLayout, OpenROAD-flow-scripts under $FLOW_HOME, the
+sky130A kit under $PDK_ROOT, and the sign-off command `signoff`). The main job and the tests:
 
 ```
 make typ
@@ -74,10 +75,21 @@ make test
 `make typ` runs the whole chain at typical on a 400 Mb/s PRBS7 photocurrent (50 uA mean,
 80 uA peak-to-peak) at the code an AGC would settle to, and prints a short summary (that
 code, the eye height and width, the output swing and offset); it writes the eye diagram to
-build/typ_eye_tt.svg and the bench's whole output to build/typ_tt.log. `make gainlaw CODES=0:63` writes gain against code to
-build/gainlaw_tt.csv and prints the worst deviation from the fitted line.
+build/typ_eye_tt.svg and the bench's whole output to build/typ_tt.log. `make gainlaw
+CODES=0:63` writes gain against code to build/gainlaw_tt.csv and prints the worst deviation from the fitted line.
 `make testmode` raises TEST and prints each of the twelve half-step readings. Add
 `CORNER=ss_hot` (or ss_hot_rlow, ss_cold, ff_cold) to run another corner.
+
+The Verilog-A model (model/ormtia.va) has the chain's ports, so a bench can include
+model/ormtia_afe.spice in place of spice/ormtia_afe.spice. `make model` compiles it with
+OpenVAF into build/model. `make model-check` fits its parameters at CORNER from the block
+circuits, compares it with the transistor chain over the 64 codes, writes
+build/model_check_CORNER.csv and prints the worst error.
+
+The sequencer has three checks of its own. `make seq-bench` runs its self-checking bench
+with the model (d_cosim and Verilator), `make reset-test` its Icarus reset test, and
+`make flow` routes it on sky130_fd_sc_hd with the stock OpenROAD flow (flow/) and prints its
+timing, DRC, LVS and antenna figures.
 
 `make layout` draws the core (vga_stage and gain_ctrl, Magic scripts in layout/) into
 build/layout. `make extract` runs DRC and LVS on it and prints the core's rows (vga_stage_ac,
@@ -93,7 +105,8 @@ build/signoff/ormtia.sim.BENCH/spice/. Plain ngspice must read that `.spiceinit`
 
 `make test` is what CI runs: the sequencer's lint, the measurement scripts' unit tests,
 the core's layouts (`make layout`), then `signoff run` on every configuration in signoff/,
-then the pending list. `signoff` is the project's
+then the pending list. `make docs RUN="..."` then writes the tables of this README, the
+datasheet and the review record from that run's values. `signoff` is the project's
 sign-off tool and is needed: only a last line of SIGNOFF PASS is signed off. Until every
 row is built, the run ends SIGNOFF OPEN, and signoff/pending says what is still open and
 why.
@@ -103,9 +116,11 @@ why.
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a file; ormtia_afe.spice wires them |
-| benches/ | ngspice decks, one a bench, and measure.py, which computes the eye, THD, gain-law and noise-share figures |
+| benches/ | ngspice decks, one a bench; measure.py (eye, THD, gain-law and noise-share figures) and model_check.py (the model's fit and comparison) |
+| model/ | the chain's Verilog-A model and its drop-in subcircuit |
 | layout/ | one Magic script a drawn cell (vga_stage, gain_ctrl) |
-| rtl/, tb/ | the test sequencer and its d_cosim wrapper |
+| rtl/, tb/ | the test sequencer, its d_cosim wrapper, its self-checking bench and its reset test |
+| flow/ | the sequencer's OpenROAD set-up and the scripts that read its reports |
 | signoff/ | the configurations (the chain, and each drawn cell), the locked limits and the pending list |
 | doc/ | the design review record with its results, the datasheet, the design failures, the plots and the script that writes the tables |
 | tests/ | unit tests of the measurements, the PRBS7 stimulus in tests/cases, planted faults in tests/faults |

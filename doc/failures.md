@@ -51,6 +51,17 @@ them. The current figures are in the datasheet.
 - pfet_01v8_lvt switches at L = 0.15 fail to load (the shortest lvt PMOS is 0.35 um), so
   they were moved to L = 0.35.
 
+- The 45 dB stretch read 42.3 dB at worst with Ilsb = IREF/11 (signoff run of 2026-12-22,
+  schematic): the fixed 40 uA a side that brought THD and the test mode in narrows each
+  stage's range. Fix: the diode is 10 units, Ilsb = IREF/10, so u reaches +/-1.43; 45.6-47.0 dB
+  at every corner with the core extracted (CI run of 7b1a647).
+- The vga_stage block benches (vga_stage_op, vga_stage_ac, vga_stage_cm, vga_offset_loop) kept
+  the IREF/11 law for their gain currents after that change, so at code 63 they fed 3.6 and
+  60.8 uA where the chain has ~3.0 and 66 uA (found while fitting the model). Fix: Ictrl =
+  (code - 31.5) IREF/10 in each. At the chain's currents load_current_code63 read +5.06 % at
+  ff_cold (limit 5 %; `signoff sim` of the five corners on 2026-12-23); the vga_offset mirror
+  at L 16 in place of 8 (the repair the corner crossings had found) brings it to +4.47 %.
+
 ## tia
 
 - A plain inverter could not hold the trip point in 1.05-1.2 V: with P/N sized for ~1.12 V at tt
@@ -387,3 +398,45 @@ headers (marked scratch), made on 2026-12-23.
   errors as expected (any other ngspice error exits 1).
 - Failure count, first cut 8 bits saturating at 255: the planted fourth-code fault read 255 (tt),
   hiding its true 288 CODE misses. Fix: 16 bits (pins_out 31 bits, inside the shim's 32).
+
+## Verilog-A model
+
+Figures from `signoff sim signoff/ormtia.toml model` runs (core extracted), or from scratch decks
+under build/dev of the model clone that use the corner's header and cells from signoff; "scratch"
+marks the latter.
+
+- Stage gain as sqrt((IC2 + 4 uA)/(IC1 + 4 uA)) times one fitted scale missed the stage's own AC
+  gain by up to 1.9 dB a stage at the law's ends (scratch, tt, stage 1 inside the chain's blocks):
+  the measured stage spans 23.2 dB against the square law's 20 dB. With the fixed current fitted
+  (1.7 uA in place of 4) the miss was still 0.38 dB a stage, and +0.18 dB at mid code, so the two
+  stages alone would have used 0.4 of the 0.5 dB at code 32. Cause, from the pair's and loads' op
+  at codes 0, 32, 63 (schematic stage, tt): gm/I runs from 18.4/V at 69 uA to 7.7/V at 710 uA (the
+  lvt 24/0.25 devices are in moderate inversion over the law, gm ~ I^0.72 at the low end and
+  I^0.52 at the top), and the output conductance (pair, PMOS source, load, sink) takes 4.5 % of
+  the load's gm at code 0, 6.7 % at code 32 and 24 % at code 63. A power law with a free exponent
+  fitted to 0.10 dB but made the pair's tail copy 1.5 and the scale 0.78 when both were free. Fix:
+  gain = gm(Ip)/(gm(Il) + lambda (Ip + Il)), gm from the EKV interpolation, with the design's
+  ratios (10 IC, 40 uA fixed, M = 1) and three fitted values (specific current, lambda, tail copy):
+  0.02-0.04 dB a stage at every code and corner, tail copy 0.94-0.99.
+- The TIA fitted on the tia_ac circuit alone (OUT, 35 fF loads) put the model's code-63 bandwidth
+  8 % above the chain's (635 against 588 MHz, tt); adding dcoc and testgen on IPD raised the 1 MHz
+  figure by 0.17 dB instead of lowering it, because the mean-current loop lifts OUT by ~2 % near
+  1 MHz. Cause: stage 1 takes REF - OUT, and REF follows OUT by ~2 % at 1-5 MHz through the dcoc
+  pair's gate capacitance (its tail follows INN) against REF's 18 pF. Fix: the TIA bench carries
+  dcoc (DC_EN = 1), testgen and the wire loads, and the fit takes OUT - REF; the blocks' product
+  then lands within 0.01-0.013 dB of the chain at every code (tt), and the code-63 bandwidth 3 %
+  above it.
+- Bench run: a `wrdata blocks_sweep_$c.txt` line in a foreach made ngspice look for a variable
+  named c.txt (Error: c.txt: no such variable), and the bench stopped as it must. Fix: {$c}.
+- Process: `signoff sim ... gainlaw --corner tt` without `--samples 0` also ran the 30 mismatch
+  samples that the gain_law_range_mismatch row asks for at tt; stopped after 15. Every run since
+  passes `--samples 0`, and so does `make model-check`.
+- Not fixed (no row): the model's chain bandwidth sits 3-5 % under the transistors' at code 63
+  (567 against 588 MHz at tt, 439 against 454 at ss_hot_rlow) and 5-7 % under at code 32. The
+  blocks' own responses multiply to the chain's within 0.4 % (586 against 588 MHz, tt), and each
+  stage's fitted pole lands on its measured one at code 63 (stage 1 890 MHz), so the loss is the
+  TIA's second-order fit: it reaches -3 dB at 1137 MHz where the tia circuit does at 1169 MHz
+  (tt), whose response stays flatter and then falls faster than two poles can. A single output
+  capacitance a stage, averaged over codes 0, 32 and 63, had put code 63 2.8 % over (604 MHz)
+  only because stage 1's pole came out 10 % high there; stage 2's Miller capacitance (10.5-13.4
+  fF) now carries that code dependence.
