@@ -16,7 +16,7 @@ DRAWN     := vga_stage gain_ctrl
 EXTRACTED := vga_stage_ac gain_ctrl_k ac_max gainlaw
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch reset-test seq-bench flow model model-check docs clean
+.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch reset-test seq-bench flow model model-check docs plots clean
 
 all: cosim
 
@@ -124,6 +124,12 @@ test: lint unit cosim layout
 docs:
 	@test -n "$(RUN)" || { echo 'make docs RUN="the CI run of COMMIT on DATE": name the run'; exit 1; }
 	$(PYTHON) doc/tables.py --run "$(RUN)"
+
+# PLOTS for the datasheet, from the same run (the schematic response at tt is run here)
+plots:
+	$(SIM) ac_max --corner tt --schematic --out build/ac_schematic > build/ac_schematic.log
+	$(PYTHON) doc/plots.py --schematic build/ac_schematic/spec
+	$(PYTHON_EXE) doc/layout_plot.py
 
 clean:
 	rm -rf build

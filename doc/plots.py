@@ -1,5 +1,4 @@
-"""Datasheet plots from the last `signoff run signoff/ormtia.toml` (build/signoff/ormtia/spec)."""
-
+import argparse
 import os
 import sys
 
@@ -12,63 +11,77 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 
-RUNS = os.path.join("build", "signoff", "ormtia", "spec")
 CORNERS = ["tt", "ss_hot", "ss_hot_rlow", "ss_cold", "ff_cold"]
 OUT = os.path.dirname(__file__)
 
 
-def run_file(bench, corner, name):
-    return os.path.join(RUNS, bench, corner, name)
+def run_file(runs, bench, corner, name):
+    path = os.path.join(runs, bench, corner, name)
+    if not os.path.isfile(path):
+        raise SystemExit(f"plots: {path}: no such file")
+    return path
 
 
-def gain_law():
+def gain_law(runs):
     figure, axis = plt.subplots(figsize=(6, 4))
-    for corner in CORNERS:
-        table = measure.read_columns(run_file("gainlaw", corner, "gainlaw.txt"), 2)
-        axis.plot(table[:, 0], table[:, 1], label=corner)
+    for index, corner in enumerate(CORNERS):
+        table = np.genfromtxt(run_file(runs, "model", corner, "model_check.csv"), delimiter=",",
+                              names=True)
+        color = f"C{index}"
+        axis.plot(table["code"], table["transistors_dbohm"], color=color, label=corner)
+        axis.plot(table["code"], table["model_dbohm"], color=color, linestyle="--", linewidth=0.8)
     axis.set_xlabel("gain code")
     axis.set_ylabel("transimpedance at 1 MHz (dBohm)")
-    axis.set_title("Gain law, schematic, five corners")
+    axis.set_title("Gain law: transistors (extracted core), model dashed")
     axis.grid(True, alpha=0.3)
     axis.legend()
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "gainlaw.png"), dpi=80)
 
 
-def response():
+def response(runs, schematic):
     figure, axis = plt.subplots(figsize=(6, 4))
     for corner in CORNERS:
-        table = measure.read_columns(run_file("ac_max", corner, "ac_max.txt"), 2)
-        axis.semilogx(table[:, 0], 20 * np.log10(table[:, 1]), label=corner)
+        table = measure.read_columns(run_file(runs, "ac_max", corner, "ac_max.txt"), 2)
+        axis.semilogx(table[:, 0], 20 * np.log10(table[:, 1]), label=f"{corner}, extracted")
+    if schematic:
+        table = measure.read_columns(run_file(schematic, "ac_max", "tt", "ac_max.txt"), 2)
+        axis.semilogx(table[:, 0], 20 * np.log10(table[:, 1]), color="black", linestyle="--",
+                      label="tt, schematic")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("transimpedance (dBohm)")
-    axis.set_title("Frequency response at code 63, schematic")
+    axis.set_title("Frequency response at code 63")
     axis.set_ylim(50, 95)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
+    axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "response.png"), dpi=80)
 
 
-def eye():
-    table = measure.read_columns(run_file("typ", "tt", "eye.txt"), 2)
+def eye(runs):
+    table = measure.read_columns(run_file(runs, "typ", "tt", "eye.txt"), 2)
     t, v = table[:, 0], table[:, 1]
     period = 2.5e-9
     span = np.linspace(0, 2 * period, 200)
     figure, axis = plt.subplots(figsize=(6, 4))
     start = 10e-9 + period * np.ceil((400e-9 - 10e-9) / period)
     while start + 2 * period <= t[-1]:
-        axis.plot(1e9 * span, 1e3 * np.interp(start + span, t, v), color="tab:blue", alpha=0.15, linewidth=0.8)
+        axis.plot(1e9 * span, 1e3 * np.interp(start + span, t, v), color="tab:blue", alpha=0.15,
+                  linewidth=0.8)
         start += period
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("OUTP - OUTN (mV)")
-    axis.set_title("PRBS7 at 400 Mb/s, tt, schematic")
+    axis.set_title("PRBS7 at 400 Mb/s, tt, extracted core")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "eye.png"), dpi=80)
 
 
 if __name__ == "__main__":
-    gain_law()
-    response()
-    eye()
+    parser = argparse.ArgumentParser(description="Datasheet plots from one signoff run")
+    parser.add_argument("--runs", default=os.path.join("build", "signoff", "ormtia", "spec"))
+    parser.add_argument("--schematic", help="spec folder of a `signoff sim ac_max --schematic` run")
+    args = parser.parse_args()
+    gain_law(args.runs)
+    response(args.runs, args.schematic)
+    eye(args.runs)

@@ -38,7 +38,7 @@ measure its own gain at four codes.
 | TEST_EN | input | 1.8 V logic | switches 20 uA into IPD (from the sequencer) |
 | DC_EN | input | 1.8 V logic | enables the mean-current loop (from the sequencer) |
 | CLK | input | 1.8 V logic | sequencer clock, 50 MHz |
-| RST_N | input | 1.8 V logic | asynchronous reset, active low |
+| RST_N | input | 1.8 V logic | reset, active low; asserts at once, released on the clock through two flops |
 | TEST | input | 1.8 V logic | a rising edge starts the test sequence; low returns to AGC_CODE |
 | AGC_CODE[5:0] | input | 1.8 V logic | the AGC's gain word, passed to CODE outside the test |
 | STEP, STEP_ID[3:0] | output | 1.8 V logic | one-cycle pulse at the end of each half-step, and its number (0-11) |

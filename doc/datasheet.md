@@ -6,12 +6,29 @@ of its trip point drive a two-stage dB-linear VGA, whose gain follows a 6-bit wo
 a signed current DAC and a squarer-based gain core; two source followers drive the next
 stage. A slow loop cancels the mean photocurrent, a second slow loop nulls the VGA's own
 offset, and a switched 20 uA current with a test sequencer lets the chip read its own gain.
-The pins are listed in the README.
 
 The core (vga_stage, used by both stages, and gain_ctrl) is drawn in Magic and simulated
 from its extracted netlist; every other block is simulated from its schematic, with
 junction areas and estimated wire loads. The tables are generated from one sign-off run,
 which they name; a figure in the text names its own run.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71-1.89 V | supply and ground |
+| IREF | input | analog | the chip's reference sinks 10 uA from this pin |
+| IPD | input | analog | photodiode anode; photocurrent flows in |
+| OUTP, OUTN | output | analog | differential output, rises with light; drives 200 fF each |
+| CODE[5:0] | input | 1.8 V logic | gain word; 0 is least gain, 63 most (from the sequencer) |
+| TEST_EN | input | 1.8 V logic | switches 20 uA into IPD (from the sequencer) |
+| DC_EN | input | 1.8 V logic | enables the mean-current loop (from the sequencer) |
+| CLK | input | 1.8 V logic | sequencer clock, 50 MHz |
+| RST_N | input | 1.8 V logic | reset, active low; asserts at once, released on the clock through two flops |
+| TEST | input | 1.8 V logic | a rising edge starts the test sequence; low returns to AGC_CODE |
+| AGC_CODE[5:0] | input | 1.8 V logic | the AGC's gain word, passed to CODE outside the test |
+| STEP, STEP_ID[3:0] | output | 1.8 V logic | one-cycle pulse at the end of each half-step, and its number (0-11) |
+| BUSY, DONE | output | 1.8 V logic | sequence running; sequence complete |
 
 ## Operating conditions
 
@@ -86,6 +103,30 @@ each code is the output at the end of the on half-step less the mean of the two 
 half-steps, over 20 uA. The table's test_mode_error row compares it with the 1 MHz
 transimpedance at each of the four codes.
 
+## Verilog-A model
+
+model/ormtia.va carries the chain as its equations, with the ports of the transistor chain:
+the TIA as a second-order transimpedance, the DAC and the gain core's law f(u) with its
+fitted k, each stage's gain as gm(Ip)/(gm(Il) + lambda (Ip + Il)) with an EKV gm and the
+fixed 40 uA a side, the stage poles with stage 2's Miller capacitance, the buffer, the
+mean-current loop as an integrator that DC_EN enables and resets, and the test current. It
+carries no offset and no noise. The model bench fits its parameters at each corner from the
+block circuits (TIA with the mean-current loop and test current on IPD; DAC, gain core,
+stages and buffer over the 64 codes), then runs both chains at every code under the
+gain-law bench's conditions. The rows model_mid_code (code 32) and model_all_codes (the
+worst code) compare the two. The model's bandwidth sits a few per cent under the
+transistors', since two poles fit the TIA's response only near its corner.
+
+## Test sequencer
+
+The sequencer is synthesised from rtl/ormtia_seq.sv and routed on sky130_fd_sc_hd by the
+stock OpenROAD flow at 50 MHz, timed at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners with a 5 % derate. Its die is 67 um square. KLayout's DRC deck,
+Magic and Netgen's LVS and the flow's antenna check are each read from their reports. Its
+self-checking bench runs it with the Verilog-A model through d_cosim: a full sequence, TEST
+dropped mid-sequence and raised twice, and a reset during the sequence, each reading
+compared with the model's AC gain. The reset test runs it in Icarus from an unknown state.
+
 ## Layout of the core
 
 ![vga_stage (left) and gain_ctrl (right)](core_layout.png)
@@ -107,21 +148,21 @@ before.
 
 ## Corner crossings
 
-`make crossings` ran each block's shortest bench once at the crossings the sign-off corners
-leave out (2026-12-23, commit edfadcb, core extracted). Every row held but one:
+`make crossings` runs each block's shortest bench at the crossings the sign-off corners
+leave out, outside CI. The vga_stage benches (vga_stage_op, vga_stage_ac, vga_stage_cm,
+vga_offset_loop) were run on 2026-12-23 at commit c57eb6f with the core extracted; the other
+blocks' benches (bias_copy, dac_sign, gain_ctrl_k, tia_ac, testgen_i, outbuf_ac, dcoc_loop,
+ac_max) at commit edfadcb, before the vga_stage bench currents and the VGA offset loop's
+mirror were corrected. Every row held.
 
-| crossing | process, supply, temperature, passives | result |
+| crossing | process, supply, temperature, passives | closest row |
 |---|---|---|
 | ss_cold_vhigh | ss, 1.89 V, -40 C, R and C high | every row met |
-| ff_hot_vlow | ff, 1.71 V, 85 C, R high, C low | load current at code 63 +5.11 % (limit 5 %) |
+| ff_hot_vlow | ff, 1.71 V, 85 C, R high, C low | load current at code 63 +4.91 % (limit 5 %) |
 | ss_rclow | ss, 1.8 V, 27 C, R and C low | every row met |
-| ff_rchigh | ff, 1.8 V, 27 C, R and C high | load current at code 63 +5.02 % |
-| ss_hot_rclow | ss, 1.71 V, 85 C, R and C low | every row met; chain 76.8 dBohm, 456 MHz |
-
-The miss is listed in signoff/pending with the repair found for it.
+| ff_rchigh | ff, 1.8 V, 27 C, R and C high | load current at code 63 +4.78 % |
+| ss_hot_rclow | ss, 1.71 V, 85 C, R and C low | stage pole at code 63 767 MHz (limit 650); chain 76.8 dBohm, 456 MHz |
 
 ## Not yet shown
 
-- The Verilog-A model, its comparison with the transistors, the sequencer's own bench, its
-  reset test and its routed layout.
-- The load-current crossing above.
+- The rows listed in signoff/pending, each with its reason.
