@@ -1,10 +1,11 @@
 * tia: shunt-feedback inverter TIA, photocurrent into IN gives OUT falling (Z ~ 58 dBohm)
 * IN (photodiode anode, ~1.1 V) in, OUT (dark trip point 1.06-1.19 V over corners) out; ~2.4 mA at tt
+* VB out: the filtered bias of the assist source, for tia_ref's copy of it (a gate, no load)
 * Inverter plus a resistor-biased PMOS source into OUT: the source sets most of the NMOS
 * current, so the trip point follows a resistor rather than the P/N ratio and stays in its
 * 1.05-1.2 V window at every corner (a plain inverter spreads ~180 mV over the corners).
 * Junction areas: ad=as=0.29*W*(nf+1)/(2*nf), pd=ps=(nf+1)*(W/nf+0.29)
-.subckt tia VDD VSS IN OUT
+.subckt tia VDD VSS IN OUT VB
 * Gain NMOS: W/L 36/0.5 carries ~2.1 mA, gm ~8 mS; L 0.5 for ro and 1/f noise (18 um2)
 XMN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=0.5 nf=16 ad=5.55 as=5.55 pd=43 ps=43
 * Inverter PMOS: lvt for Vsg ~0.65 at the high trip point; small to keep C at IN

@@ -1,20 +1,16 @@
 * tia_ref: replica of the tia at 1/4 width, self-biased (IN tied to OUT), low-passed to REF
-* REF out: the tia's dark trip point (~1.1 V), ~1 Mohm source, corner ~8 kHz; ~0.67 mA at tt
-* The replica copies the tia's assist source, and its bias branch is the tia's own (same diode,
-* same RB, mirror 1:5 instead of 1:20), so the diodes match; the 1 Mohm and 18 pF keep its noise
-* out of the band.
+* VB in: the tia's filtered bias; REF out: the tia's dark trip point (~1.1 V), ~1 Mohm source,
+* corner ~9 kHz; ~0.57 mA at tt
+* The replica's assist source hangs on the tia's own bias node, so no second diode and RB
+* add their mismatch to the trip point's; the 1 Mohm and 18 pF keep its noise out of the band.
 * Junction areas: ad=as=0.29*W*(nf+1)/(2*nf), pd=ps=(nf+1)*(W/nf+0.29)
-.subckt tia_ref VDD VSS REF
+.subckt tia_ref VDD VSS VB REF
 * Replica NMOS: tia's 36/0.5 at 1/4, same finger width
 XMN MID MID VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=0.5 nf=4 ad=1.63 as=1.63 pd=12.4 ps=12.4
 * Replica inverter PMOS: tia's 32/0.35 at 1/4
 XMP MID MID VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
-* Replica assist source: tia's 400/1 at 1/4
+* Replica assist source: tia's 400/1 at 1/4, on the tia's VB
 XMA MID VB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=10 ad=15.95 as=15.95 pd=113 ps=113
-* Bias diode: the tia's 20/1 at its 100 uA; a 5/1 copy set ~2.5 mV of the trip-point sigma
-XMB VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=3.63 as=3.63 pd=26.5 ps=26.5
-* RB: the tia's RB
-XRB VB VSS VSS sky130_fd_pr__res_high_po W=1 L=26.2
 * Low-pass: ~1.0 Mohm and 18.4 pF, corner ~9 kHz
 XRLP MID REF VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 * MOS cap: 2400 um2 of gate at REF (1.05-1.18 V): 18.4 pF at tt, 18.2-18.5 pF over the corners;
