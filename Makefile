@@ -16,7 +16,7 @@ DRAWN     := vga_stage gain_ctrl
 EXTRACTED := vga_stage_ac gain_ctrl_k ac_max gainlaw
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch reset-test seq-bench flow model model-check docs clean
+.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch reset-test seq-bench flow model model-check agc docs clean
 
 all: cosim
 
@@ -114,6 +114,36 @@ model-check: layout
 	  END {printf "worst |model - transistors| at $(CORNER): %.3f dB at code %d\n", worst, code}' \
 	  build/model_check_$(CORNER).csv
 	@echo "gain of both against code: build/model_check_$(CORNER).csv"
+
+# AGC SETTLING RECORD, outside CI: a bench loop around the model fitted at each corner
+# Five corners unless CORNER= names some (commas between them), two at a time; a corner's
+# fit (the model bench) reruns only when the design or the fit changes.
+comma       := ,
+AGC_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(subst $(comma), ,$(CORNER)),\
+                 tt ss_hot ss_hot_rlow ss_cold ff_cold)
+AGC_FIT_INPUTS := $(wildcard spice/*.spice) $(DRAWN:%=build/layout/%.gds) model/ormtia.va \
+                  model/ormtia_afe.spice benches/model_check.py benches/model_tia.sp \
+                  benches/model_blocks.sp benches/model_chain.sp benches/chain.inc benches/measure.py \
+                  signoff/ormtia.toml signoff/ormtia.limits.toml
+
+agc: $(MODEL_OSDI) $(DRAWN:%=build/layout/%.gds)
+	@$(MAKE) --no-print-directory -j 2 $(AGC_CORNERS:%=build/agc/%/agc.txt)
+	@$(PYTHON) benches/agc.py summary --folder build/agc $(AGC_CORNERS) > build/agc/summary.txt && cat build/agc/summary.txt
+	@$(if $(filter tt,$(AGC_CORNERS)),$(PYTHON) doc/agc_plot.py build/agc/tt/agc_code.csv doc/agc.png && echo "code against time at tt: doc/agc.png")
+	@echo "each corner's figures: build/agc/CORNER/agc.txt; its fit: build/agc/fit/CORNER.log"
+
+.PRECIOUS: build/agc/fit/%.log build/agc/%/agc.txt
+
+build/agc/fit/%.log: $(AGC_FIT_INPUTS)
+	@mkdir -p build/agc/fit
+	$(SIM) model --corner $* --samples 0 --out build/agc/fit/$* > $@.part 2>&1 || { tail -5 $@.part; exit 1; }
+	@mv $@.part $@
+
+build/agc/%/agc.txt: build/agc/fit/%.log $(MODEL_OSDI) benches/agc.sp benches/agc.py benches/chain.inc
+	@mkdir -p build/agc/$*
+	$(PYTHON) benches/agc.py run --corner $* --fit build/agc/fit/$*/spec/model/$*/command.log \
+	  --osdi $(MODEL_OSDI) --folder build/agc/$* > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
 
 # WHAT CI RUNS
 test: lint unit cosim layout
