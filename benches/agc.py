@@ -147,6 +147,15 @@ def law_code(codes, law_db, ipp, target=TARGET):
     return int(np.asarray(codes)[np.argmin(np.abs(swing - target))])
 
 
+def local_slope(codes, law_db, code, half=2):
+    """dB a code of the law over code - half to code + half, inside the range."""
+    codes = np.asarray(codes)
+    window = (codes >= code - half) & (codes <= code + half)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"no law around code {code}")
+    return float(np.polyfit(codes[window], np.asarray(law_db)[window], 1)[0])
+
+
 def spread(values):
     values = np.asarray(values, dtype=float)
     if values.size < 2:
@@ -161,6 +170,7 @@ def analyse(t, code, swing, codes, law_db):
                            f"{len(SEQUENCE) * T_LEVEL * 1e6:g} us")
     figures = {}
     steps = {"rise": [], "fall": []}
+    swings = {"rise": [], "fall": []}
     finals = [START_CODE]
     past = 0
     for segment, level in enumerate(SEQUENCE):
@@ -174,6 +184,7 @@ def analyse(t, code, swing, codes, law_db):
             way = "rise" if level > SEQUENCE[segment - 1] else "fall"
             name = f"{way}_{level + 1}"
             steps[way].append(t_code)
+            swings[way].append(t_swing)
         figures[f"{name}_code"] = final
         figures[f"{name}_settle_ns"] = 1e9 * t_code
         figures[f"{name}_swing_settle_ns"] = 1e9 * t_swing
@@ -181,11 +192,14 @@ def analyse(t, code, swing, codes, law_db):
     for level, ipp in enumerate(LEVELS_UA):
         figures[f"level_{level + 1}_ipp_ua"] = ipp
         figures[f"level_{level + 1}_law_code"] = law_code(codes, law_db, ipp * 1e-6)
+        figures[f"level_{level + 1}_slope_db_per_code"] = local_slope(codes, law_db, figures[f"level_{level + 1}_law_code"])
     figures["overshoot_codes"] = past
     for way, times in steps.items():
         figures[f"{way}_settle_mean_ns"] = 1e9 * float(np.mean(times))
         figures[f"{way}_settle_spread_ns"] = 1e9 * spread(times)
         figures[f"{way}_settle_spread_pct"] = 100 * spread(times) / float(np.mean(times))
+        figures[f"{way}_swing_settle_mean_ns"] = 1e9 * float(np.mean(swings[way]))
+        figures[f"{way}_swing_settle_spread_ns"] = 1e9 * spread(swings[way])
     visited = [figures[f"{way}_{level + 1}_code"] for way, level in
                [("start", 0)] + [("rise", k) for k in range(1, 5)]]
     window = (codes >= min(visited)) & (codes <= max(visited))
@@ -274,24 +288,30 @@ def command_summary(args):
     try:
         print("settled code and settling time to within one code (ns); the power rises to a level"
               " from the one below it and falls to it from the one above; level 1 starts at code 32")
-        print(f"{'corner':12s} {'level':>5s} {'uA p-p':>7s} {'law code':>8s} {'rise: code':>10s} {'ns':>6s}"
-              f" {'fall: code':>10s} {'ns':>6s}")
+        print(f"{'corner':12s} {'level':>5s} {'uA p-p':>7s} {'law code':>8s} {'dB/code':>7s} {'rise: code':>10s}"
+              f" {'ns':>6s} {'fall: code':>10s} {'ns':>6s}")
         for corner, figures in rows:
             for k in range(1, len(LEVELS_UA) + 1):
                 rise = "start" if k == 1 else "rise"
                 fall = (f"{figures[f'fall_{k}_code']:10.0f} {figures[f'fall_{k}_settle_ns']:6.0f}"
                         if k < len(LEVELS_UA) else "")
                 print(f"{corner:12s} {k:5d} {figures[f'level_{k}_ipp_ua']:7.1f} {figures[f'level_{k}_law_code']:8.0f}"
-                      f" {figures[f'{rise}_{k}_code']:10.0f} {figures[f'{rise}_{k}_settle_ns']:6.0f} {fall}")
+                      f" {figures[f'level_{k}_slope_db_per_code']:7.3f} {figures[f'{rise}_{k}_code']:10.0f} {figures[f'{rise}_{k}_settle_ns']:6.0f} {fall}")
         print()
-        print("over the four rises and the four falls (ns); spread = longest - shortest")
-        print(f"{'corner':12s} {'dB/code':>7s} {'rise mean':>9s} {'spread':>6s} {'%':>4s} {'fall mean':>9s}"
-              f" {'spread':>6s} {'%':>4s} {'overshoot':>9s}")
+        print("over the four rises and the four falls (ns); spread = longest - shortest; code: to within"
+              " one code of the settled code, swing: to within 1 dB of 200 mV")
+        print(f"{'':20s} | {'rises: code':>11s} {'':10s} {'swing':>6s} {'':6s} | {'falls: code':>11s} {'':10s}"
+              f" {'swing':>6s} {'':6s} |")
+        print(f"{'corner':12s} {'dB/code':>7s} | {'mean':>11s} {'spread':>6s} {'%':>3s} {'mean':>6s}"
+              f" {'spread':>6s} | {'mean':>11s} {'spread':>6s} {'%':>3s} {'mean':>6s} {'spread':>6s}"
+              f" | {'overshoot':>9s}")
         for corner, figures in rows:
-            print(f"{corner:12s} {figures['law_slope_db_per_code']:7.3f} {figures['rise_settle_mean_ns']:9.0f}"
-                  f" {figures['rise_settle_spread_ns']:6.0f} {figures['rise_settle_spread_pct']:4.0f}"
-                  f" {figures['fall_settle_mean_ns']:9.0f} {figures['fall_settle_spread_ns']:6.0f}"
-                  f" {figures['fall_settle_spread_pct']:4.0f} {figures['overshoot_codes']:9.0f}")
+            line = f"{corner:12s} {figures['law_slope_db_per_code']:7.3f}"
+            for way in ("rise", "fall"):
+                line += (f" | {figures[f'{way}_settle_mean_ns']:11.0f} {figures[f'{way}_settle_spread_ns']:6.0f}"
+                         f" {figures[f'{way}_settle_spread_pct']:3.0f}"
+                         f" {figures[f'{way}_swing_settle_mean_ns']:6.0f} {figures[f'{way}_swing_settle_spread_ns']:6.0f}")
+            print(line + f" | {figures['overshoot_codes']:9.0f}")
     except KeyError as missing:
         raise MeasureError(f"no figure {missing} in a corner's agc.txt")
     return 0

@@ -195,3 +195,13 @@ def test_bits_repeat_prbs7_from_their_mean():
     t, v = points[:, 0], points[:, 1]
     centres = agc.FIRST_BIT + (np.arange(127) + 0.5) * agc.BIT_PERIOD
     assert list(np.interp(centres, t, v).astype(int)) == prbs7(127)
+
+
+def test_local_slope_reads_a_bend():
+    codes = np.arange(64)
+    law = np.where(codes < 50, 0.8 * codes, 40 + 0.5 * (codes - 50))
+    assert agc.local_slope(codes, law, 30) == pytest.approx(0.8)
+    assert agc.local_slope(codes, law, 60) == pytest.approx(0.5)
+    assert agc.local_slope(codes, law, 63) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        agc.local_slope(codes, law, 80)
