@@ -117,6 +117,27 @@ gain-law bench's conditions. The rows model_mid_code (code 32) and model_all_cod
 worst code) compare the two. The model's bandwidth sits a few per cent under the
 transistors', since two poles fit the TIA's response only near its corner.
 
+## AGC settling
+
+The gain in dB is a straight line in the code, so an AGC loop around the chain settles at
+one rate whatever the received power. `make agc` closes a simple loop around the Verilog-A
+model fitted at each corner: a rectifier-average detector of OUTP - OUTN (100 ns), a
++/-0.5 dB dead band around 200 mV, and an integrator rounded to the 6-bit code (time constant
+0.5 us at 0.75 dB/code, about 79 deg of phase margin). The loop is the bench's, not the IP's.
+The 400 Mb/s PRBS7 photocurrent steps through five levels, 32 to 400 uA peak-to-peak (20 to
+250 uA mean, the mean-current loop's range), up and back down, 6 us a level.
+
+![AGC code against time at tt](agc.png)
+
+In the run of `make agc` on 2026-12-23 (commit db267ea, before tia_ref took the tia's bias),
+each level settled within one code of the code the 1 MHz law predicts, at every corner, in
+570-680 ns on average after a step up and 1000-1250 ns after a step down. The spread over
+the levels, 92-203 ns after a step up, is no more than the quantised loop shows around an
+ideal exponential law (148 ns at tt). The exception is the step down into the weakest level
+at ss_hot_rlow and ss_cold (1607 and 1310 ns): at codes 56-62 the law's slope falls to
+0.51-0.65 dB/code from 0.78-0.82 in the middle. A step down settles about twice as slowly as
+a step up, since a 5.5 dB drop in power gives half the error of a 5.5 dB rise.
+
 ## Test sequencer
 
 The sequencer is synthesised from rtl/ormtia_seq.sv and routed on sky130_fd_sc_hd by the

@@ -440,3 +440,31 @@ marks the latter.
   capacitance a stage, averaged over codes 0, 32 and 63, had put code 63 2.8 % over (604 MHz)
   only because stage 1's pole came out 10 % high there; stage 2's Miller capacitance (10.5-13.4
   fF) now carries that code dependence.
+
+## AGC settling record (bench loop around the model)
+
+All on the bench loop around the Verilog-A model (benches/agc.sp, benches/agc.py), fit of tt.
+
+- Detector's operating point singular (agc, tt). Tried: a peak and a valley follower, each
+  max(v - peak, 0)/t_attack + min(v - peak, 0)/t_release. Cause: at the operating point
+  v = peak, where both terms have zero slope, so ngspice found node peak singular and gmin
+  stepping failed. Fix: the release term linear in v - peak (no dead slope); later the
+  detector was replaced (next note).
+- Peak detector's ripple larger than the dead band (agc, tt). Tried: peak - valley with a
+  0.5 ns attack and a 200 ns release. Cause: the release droops ~9 % over PRBS7's 7-bit
+  runs, so the detected swing rippled ~30 mV on 200 mV, over the 24 mV dead band; the
+  integrator crept and the code hunted 56-57 at the first level. Fix: a rectifier-average
+  detector, 2 |OUTP - OUTN - midline| through 100 ns, the midline through 1 us; ripple of a
+  few mV, and the mean-current loop's slow offsets after a power step still drop out.
+- Final code reached 5 us late (agc, tt, fall to level 4). Cause: code 35 gave 187 mV,
+  just under the dead band's edge (188 mV), so the integrator crossed to code 36 at ~1 mV
+  of error; a check that the code holds over the level's last 1 us failed. The quantised
+  loop has this by nature where a level's target falls near a band edge. Fix: settled
+  means within one code (the record's criterion), held over the last 1 us; the code at
+  the level's end is the settled code.
+- Codes read as 34.9999999 (agc, tt): linearize interpolates, so |code - final| <= 1 missed
+  by rounding and a 1250 ns settling read 5027 ns. Fix: codes rounded before comparing.
+- Bench's error scan tripped on a node (agc, tt): a node named error printed in ngspice's
+  operating-point listing as a line starting "error". Fix: node renamed deviation.
+- Law file with every code 0 (agc, tt): the control loop's variable code was shadowed by the
+  node vector code of the AC plot. Fix: the loop variable renamed word.
