@@ -260,6 +260,27 @@ schematic on 2026-12-23.
   modulation of the 16/4 PMOS mirror. Fix: 32/8 units (same W/L); -1.27 % at ss_cold, +0.89 %
   at worst the other way (ff_cold, 0.9 V).
 
+## Test mode over mismatch
+
+- First record (`signoff sim` of testmode at tt, 10 samples, commit cb5af20): samples 6 and 10
+  read 2.19 and 1.58 dB (limit 1 dB), the others 0.09-0.71 dB. In the failing samples the
+  off half-steps stand well away from zero and grow with the code (sample 6: 40 mV at code
+  44), and the on half-step adds the 40 mV step on top, where stage 2's diode loads are far
+  from linear (at code 44 a load carries ~150 uA, and by hand at gm/I ~15/V 37 mV a side moves its current by about
+  half). The reading then falls short of the 1 MHz gain, which runs with DC_EN = 1 and a
+  settled VGA offset loop. The off level comes from offsets that no loop follows in the 8 us
+  sequence: with DC_EN = 0 the mean-current loop drops its correction of the tia/tia_ref trip
+  mismatch, and the VGA offset loop (about 1 kHz at code 32) keeps the correction it had for
+  the AGC code while the code steps from 8 to 44.
+- Attempt 1: tia_ref's assist source on the tia's own filtered bias (tia_match, 30 samples:
+  trip-point sigma 2.8 to 2.2 mV, 3 sigma +/-6.5 mV). Testmode at tt over 10 samples (commit
+  60cacd0, 2026-12-23): one sample misses, sample 9 at 1.68 dB (off level +33 mV at code 44;
+  reading 1944 ohm against 2359 ohm at 1 MHz); the next is sample 4 at 0.88 dB, the others
+  0.06-0.54 dB. Kept: it halves the misses and costs nothing (tia_ref's diode and RB are gone).
+- Not yet tried: the replica at half the tia's width (its mismatch down by 1.4, ~0.6 mA more),
+  and a test sequence that waits for the VGA offset loop at each code; the latter changes the
+  sequencer's timing, which the architecture fixes at three N_HOLD half-steps a code.
+
 ## dcoc (fourth cut: review repairs)
 
 Figures from signoff sim runs of the named bench, or from scratch decks with the same corner
