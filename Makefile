@@ -157,7 +157,7 @@ docs:
 
 # PLOTS for the datasheet, from the same run (the schematic response at tt is run here)
 plots:
-	$(SIM) ac_max --corner tt --schematic --out build/ac_schematic > build/ac_schematic.log
+	$(SIM) ac_max --corner tt --schematic --samples 0 --out build/ac_schematic > build/ac_schematic.log
 	$(PYTHON) doc/plots.py --schematic build/ac_schematic/spec
 	$(PYTHON_EXE) doc/layout_plot.py
 

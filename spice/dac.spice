@@ -2,6 +2,8 @@
 * CODE0 (LSB) to CODE5: 0 / VDD logic in; IOUT: current out of the pin, -31.5 to +31.5 uA,
 * compliance 0.4-1.1 V; IB: 10 uA in
 * 105 uA from VDD: 63 uA of binary sources (always on), 31.5 uA of offset, 10 uA reference
+* Ilsb is IREF/10, not the plan's IREF/11, so the law spans 45 dB with the stages' fixed
+* current; that tenth also takes the DAC 5 uA over the plan's 0.1 mA
 .subckt dac VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 IOUT IB
 * junctions: xschem's sky130 finger formula, 0.29 um diffusion
 
