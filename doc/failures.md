@@ -1,9 +1,10 @@
 # Design failures
 
-Each entry is a first try that did not work, its cause and its fix, grouped by block. The
-figures in an entry come from `signoff sim` runs of the named bench on the schematic, made
-while that fix was tried on 2026-12-22; later changes to other blocks were not re-run into
-them. The current figures are in the datasheet.
+Each entry is a first try that did not work, its cause and its fix, grouped by block. Its
+figures come from the run it names, or, where a section names none, from `signoff sim` runs
+of the named bench on the schematic made while that fix was tried (2026-12-22 for the first
+sections). Later changes to other blocks were not re-run into them. The current figures are
+in the datasheet.
 
 ## Whole chain
 
@@ -277,9 +278,15 @@ schematic on 2026-12-23.
   60cacd0, 2026-12-23): one sample misses, sample 9 at 1.68 dB (off level +33 mV at code 44;
   reading 1944 ohm against 2359 ohm at 1 MHz); the next is sample 4 at 0.88 dB, the others
   0.06-0.54 dB. Kept: it halves the misses and costs nothing (tia_ref's diode and RB are gone).
-- Not yet tried: the replica at half the tia's width (its mismatch down by 1.4, ~0.6 mA more),
-  and a test sequence that waits for the VGA offset loop at each code; the latter changes the
-  sequencer's timing, which the architecture fixes at three N_HOLD half-steps a code.
+- Attempt 2, in a scratch copy of 0c91da9, not kept: tia_ref at half the tia's width (same
+  fingers, twice as many; ~0.6 mA more). tia_match over 30 samples: trip-point sigma 2.2 to
+  1.65 mV. Testmode at tt over 10 samples (2026-12-23): sample 9 still reads 1.65 dB, with
+  its off level at +32.8 mV at code 44 against +33.4 mV before; the others 0.06-0.83 dB. So
+  the trip mismatch is not what sets that sample's off level. What is left is the VGA's own
+  offset at each code against the correction the VGA offset loop holds from the AGC code.
+- Not yet tried: a test sequence that lets the VGA offset loop settle at each code. It
+  changes the sequencer's timing, which the architecture fixes at three N_HOLD half-steps a
+  code.
 
 ## dcoc (fourth cut: review repairs)
 
