@@ -198,10 +198,9 @@ one line over more than 45 dB at every corner (gain_law_range_stretch in the tab
 ![Transimpedance at code 63](response.png)
 
 The mean-current loop runs in the dark on a 10 uA standing current, so the response falls
-below ~40 kHz. Drawing the core costs 22-27 % of the chain's bandwidth against the
-schematic (754 to 553 MHz at tt, in `signoff sim` runs of ac_max with and without
-`--schematic` on 2026-12-23, before the last dcoc change), mostly the output and TAIL wiring
-of vga_stage (72 and 116 fF).
+below ~40 kHz. Drawing the core costs 22 % of the chain's bandwidth at tt against the
+schematic (756 MHz in a `signoff sim ac_max --schematic` run at 7140e3d, 590 MHz extracted in
+the CI run of 7140e3d), mostly the output and TAIL wiring of vga_stage (72 and 116 fF).
 
 ## Receiving data
 
