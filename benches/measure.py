@@ -300,9 +300,9 @@ def command_eye(args):
     print(f"offset_mv = {1e3 * np.mean(v[window]):.3f}")
 
 
-def eye_svg(t, v, bit_period, t_start, path, width=480, height=320):
-    """Eye diagram as SVG: the record after t_start folded over two bit periods, the mean
-    crossings a quarter and three quarters across, so one whole eye is centred."""
+def eye_traces(t, v, bit_period, t_start, points=201):
+    """The record after t_start cut into two-bit traces, the mean crossings a quarter and
+    three quarters across, so one whole eye is centred: (span, [(times from 0, volts)])."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     window = t >= t_start
@@ -316,6 +316,23 @@ def eye_svg(t, v, bit_period, t_start, path, width=480, height=320):
     crossing = bit_period * math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * math.pi)
     span = 2 * bit_period
     origin = crossing + bit_period / 2
+    traces = []
+    first = math.floor((t[0] - origin) / span)
+    last = math.ceil((t[-1] - origin) / span)
+    for k in range(first, last):
+        start = origin + k * span
+        grid = np.linspace(start, start + span, points)
+        inside = (grid >= t[0]) & (grid <= t[-1])
+        if np.count_nonzero(inside) < 2:
+            continue
+        traces.append((grid[inside] - start, np.interp(grid[inside], t, v)))
+    return span, traces
+
+
+def eye_svg(t, v, bit_period, t_start, path, width=480, height=320):
+    """Eye diagram as SVG, from eye_traces."""
+    span, folded = eye_traces(t, v, bit_period, t_start)
+    v = np.asarray(v, dtype=float)[np.asarray(t, dtype=float) >= t_start]
     top, bottom = v.max(), v.min()
     pad = 0.1 * (top - bottom or 1.0)
     top, bottom = top + pad, bottom - pad
@@ -327,16 +344,8 @@ def eye_svg(t, v, bit_period, t_start, path, width=480, height=320):
         return 20 + (height - 60) * (top - volts) / (top - bottom)
 
     traces = []
-    first = math.floor((t[0] - origin) / span)
-    last = math.ceil((t[-1] - origin) / span)
-    for k in range(first, last):
-        start = origin + k * span
-        grid = np.linspace(start, start + span, 201)
-        inside = (grid >= t[0]) & (grid <= t[-1])
-        if np.count_nonzero(inside) < 2:
-            continue
-        points = " ".join(f"{x(g - start):.1f},{y(u):.1f}"
-                          for g, u in zip(grid[inside], np.interp(grid[inside], t, v)))
+    for times, volts in folded:
+        points = " ".join(f"{x(g):.1f},{y(u):.1f}" for g, u in zip(times, volts))
         traces.append(f'<polyline points="{points}" fill="none" stroke="#1f5fa8" '
                       'stroke-opacity="0.35" stroke-width="1"/>')
     ticks = []

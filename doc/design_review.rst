@@ -1,17 +1,16 @@
 Design review
 =============
 
-The plan was reviewed twice on paper: once by three reviewers working side by side
-before any circuit was drawn (findings D1 to D12), and once more while the first cut was
-being built (cases R1 to R4). The first cut was then reviewed as built (E1 to E12), and the
-offset loop added after that review was planned and read by one more reviewer before it
-was built (V1 to V7). Each row gives the failing case as found on the plan (its
-figures are the reviewers' hand arithmetic, not simulations), how severe it was, the fix,
-and the run that covers it. The results section at the end gives each case's rows with
-their figures from one sign-off run.
+The plan was reviewed on paper twice, before any circuit was drawn (D1 to D12) and while the
+first cut was being built (R1 to R4). The first cut was then reviewed as built (E1 to E12).
+The plan of the offset loop added after that review was reviewed on paper before the loop
+was built (V1 to V7). The figures of the D, R and V cases are hand calculations on the plan,
+not simulations. Each table gives the failing case, its severity, the fix or the reason for
+none, and the run that covers it. The results section gives each case's rows with their
+figures from one sign-off run.
 
-First review
-------------
+First review of the plan
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -20,86 +19,88 @@ First review
    * - Case
      - Failing case
      - Severity
-     - Fix
+     - Fix or reason for none
      - Covered by
    * - D1
-     - The source letter prints the squarer's k as 4 I0/Ibias. Taken literally
-       (I0 = 0.1375 Ibias) the u^2 term is twice too large and the law bends at
-       u = 0.55, giving ~16 dB of range against the 30 dB row.
+     - The specification gives the squarer's k as 4 I0/Ibias. Taken literally
+       (I0 = 0.1375 Ibias) it makes the u^2 term twice too large, and the law bends at
+       u = 0.55, which gives ~16 dB of range against the 30 dB row.
      - High
-     - k = Ibias/(4 I0) = 0.55: I0 = 10 units, Ibias = 22 units.
+     - k = Ibias/(4 I0) = 0.55, with I0 = 10 units and Ibias = 22 units.
      - gain_ctrl_k (fitted k)
    * - D2
-     - The 50 uA mean photocurrent reaches stage 1 as an offset, cuts its loads
-       off near code 61 and gives ~-33 dBc HD2 at code 0.
+     - The 50 uA mean photocurrent reaches stage 1 as an offset. It cuts its loads off near
+       code 61 and gives ~-33 dBc of HD2 at code 0.
      - High
-     - Mean-current loop (dcoc) sinking the mean at IPD, off in test mode.
+     - A mean-current loop (dcoc) sinks the mean at IPD, and is off in test mode.
      - typ (eye), thd (with the mean)
    * - D3
-     - The replica's output noise was filtered at 0.2-0.6 GHz, not 50 MHz:
+     - The replica's output noise was filtered at 0.2-0.6 GHz, not 50 MHz, which gives
        ~90-160 nA input-referred.
      - High
      - Self-biased replica and a ~1 Mohm, ~20 pF low-pass to REF.
-     - noise (per-block shares)
+     - noise (share of each block)
    * - D4
-     - A PMOS source of 31.5 Ilsb with NMOS sinks gives (31.5 - code) Ilsb:
-       code 63 is least gain.
+     - A PMOS source of 31.5 Ilsb with NMOS sinks gives (31.5 - code) Ilsb, so code 63 is
+       the least gain.
      - High
      - The DAC drives (code - 31.5) Ilsb into ICTRL.
-     - dac_sign, gainlaw slope
+     - dac_sign, gainlaw (slope)
    * - D5
-     - The output fell with light; a magnitude reading would hide a swapped sign.
+     - The output fell with light, and a magnitude reading would hide a swapped sign.
      - Medium
-     - TIA to stage 1's INN, REF to INP.
+     - The TIA drives stage 1's INN, and REF drives INP.
      - ac_max (light_step_mv), testmode (signed readings)
    * - D6
-     - Loads with their body at VSS leave stage 2's tail ~85 mV and the
-       follower tails ~50 mV at ss_cold.
+     - Loads with their body at VSS leave stage 2's tail ~85 mV and the follower tails
+       ~50 mV at ss_cold.
      - High
-     - Loads and followers in isolated p-wells, body to source; TIA trip point
-       >= 1.05 V.
+     - Loads and followers in isolated p-wells with body to source, and a TIA trip point of
+       at least 1.05 V.
      - vga_stage_op, outbuf_ac at ss_cold
    * - D7
-     - The load current at code 63 was a remainder of two large currents; a 7.7 %
+     - The load current at code 63 was the remainder of two large currents, so a 7.7 %
        tail shortfall cuts the loads off.
      - High
-     - CMFB against a replica load carrying c IC1/2.
-     - vga_stage_op (load current, codes 58-63; the mean of a stage's loads at codes 0
-       and 63 over 30 mismatch samples, unmet: -14.1 to +28.5 % at code 63, out of reach
-       with this stage's CMFB, listed as pending)
+     - A CMFB against a replica load carrying c IC1/2.
+     - vga_stage_op (load current at codes 58-63). Over mismatch the mean of a stage's loads
+       at codes 0 and 63 is unmet and pending, out of reach with this CMFB (the design
+       failures, section vga_stage, load current over mismatch).
    * - D8
-     - Stage output capacitance was half of what it is: chain ~280 MHz at ss_hot.
+     - The stage output capacitance was taken at half its value. The chain then reaches
+       only ~280 MHz at ss_hot.
      - Medium
-     - 130 fF budget, PMOS sources sized for drain area, each stage >= 650 MHz.
+     - A 130 fF budget, PMOS sources sized for drain area, and each stage at 650 MHz or more.
      - vga_stage_ac, ac_max at ss_hot
    * - D9
-     - The corners paired the resistor corner with the process the easy way:
-       noise and THD were each missed at one untried crossing.
+     - The corners paired the resistor corner with the process the easy way, and noise and
+       THD were each missed at one untried crossing.
      - Medium
-     - Five corners with ss_hot_rlow and ff_cold with res high.
+     - Five corners, with ss_hot_rlow and with ff_cold at res high.
      - every row at the five corners
    * - D10
-     - A model built from k, gm ratios and poles alone is off by 1.3-1.5 dB at
+     - A model built from k, the gm ratios and the poles alone is off by 1.3-1.5 dB at
        ff_cold and ss_hot.
      - Medium
-     - The model also takes the TIA's Z and the buffer's gain per corner.
-     - model_mid_code (not built yet)
+     - The model also takes the TIA's Z and the buffer's gain at each corner.
+     - model (model_mid_code)
    * - D11
-     - Test-mode readings at code 4 sat under the simulator's default tolerance,
-       and a code change moves the outputs' common mode just before a reading.
+     - Test-mode readings at code 4 sat under the simulator's default tolerance, and a code
+       change moves the outputs' common mode just before a reading.
      - Medium
-     - Codes 8, 20, 32, 44; off, on, off at each; reltol 1e-5.
+     - Codes 8, 20, 32 and 44, each read off, on and off, at reltol 1e-5.
      - testmode_floor
    * - D12
-     - With |u| <= 1.19 the ideal law spans 44.6 dB: the 45 dB stretch was out of
+     - With u within +/-1.19 the ideal law spans 44.6 dB, so the 45 dB stretch was out of
        reach by construction.
      - Low
-     - Ilsb = IREF/11, |u| <= 1.30, 49.1 dB ideal; later IREF/10 (|u| <= 1.43), since
-       the fixed stage current narrowed the built law (design failures, 45 dB stretch).
+     - Ilsb = IREF/11, u within +/-1.30, 49.1 dB ideal. Later IREF/10 (u within +/-1.43),
+       because the fixed stage current narrowed the built law (the design failures,
+       section dac).
      - gainlaw at every corner
 
-Second review
--------------
+Second review of the plan
+-------------------------
 
 .. list-table::
    :header-rows: 1
@@ -108,39 +109,38 @@ Second review
    * - Case
      - Failing case
      - Severity
-     - Fix
+     - Fix or reason for none
      - Covered by
    * - R1
-     - At code 63 stage 2's loads carry ~36 uA a side against ~600 uA in the pair,
-       so ~6 mV of offset at stage 1 cuts a load off. dcoc can only sink and senses
-       REF - TIA alone, so it cannot correct it. The gain and bandwidth rows run
-       without mismatch.
+     - At code 63 stage 2's loads carry ~36 uA a side against ~600 uA in the pair, so
+       ~6 mV of offset at stage 1 cuts a load off. dcoc can only sink and senses REF - TIA
+       alone, so it cannot correct it. The gain and bandwidth rows run without mismatch.
      - High
-     - dcoc corrects both ways on a standing 10 uA at IPD, and tia_ref's bias shares
-       the tia's diode (tia_match over 30 mismatch samples). Correction sensed after
-       the VGA, which would also take stage 1's own offset, is not built.
+     - dcoc corrects both ways on a standing 10 uA at IPD, and tia_ref's bias shares the
+       tia's diode (tia_match over 30 mismatch samples). A correction sensed after the VGA,
+       which would also take stage 1's own offset, is not built.
      - ac_max over 30 mismatch samples, offset
    * - R2
-     - No bench shows the stability of the CMFB, dcoc or TIA loops; .ac and
-       .noise return finite figures for an unstable circuit, and code 63 runs in
-       transient only at tt.
+     - No bench shows the stability of the CMFB, dcoc or TIA loops. An .ac or .noise run
+       returns finite figures for an unstable circuit, and code 63 runs in transient only at
+       tt.
      - High
-     - Stability benches: CMFB step at codes 0, 32, 63; dcoc loop unity gain at
-       5 and 200 uA; TIA peaking; all at every corner.
+     - Stability benches at every corner: CMFB step at codes 0, 32 and 63, dcoc loop unity
+       gain at 5 and 200 uA, and TIA peaking.
      - vga_stage_cm, dcoc_loop, tia_ac
    * - R3
-     - No judged bench receives data, so a dcoc loop that is too fast at one corner
-       would wander the baseline and pass every row.
+     - No judged bench receives data, so a dcoc loop that is too fast at one corner would
+       wander the baseline and still pass every row.
      - Medium
      - The typ eye bench runs at every corner.
      - typ
    * - R4
-     - The isolated p-wells' junction to the deep n-well loads the VGA outputs and
-       is in no netlist.
+     - The junction of the isolated p-wells to the deep n-well loads the VGA outputs and is
+       in no netlist.
      - Medium
-     - The junction is in the schematics of vga_stage and outbuf as the kit's p-well
-       to deep n-well capacitance (the kit's diode model stalls .op and transients).
-       The extracted netlist gets it with the layout.
+     - The schematics of vga_stage and outbuf carry it as the kit's p-well to deep n-well
+       capacitance, because the kit's diode model stalls .op and transients. The extracted
+       netlist gets it from the layout.
      - vga_stage_ac, ac_max
 
 Review of the first cut
@@ -153,45 +153,46 @@ Review of the first cut
    * - Case
      - Failing case
      - Severity
-     - Fix
+     - Fix or reason for none
      - Covered by
    * - E1
-     - vga_stage's IC1 sinks (20/1 copies of an 8/4 diode) carried 0.74-0.81 of 10 IC1.
-       At code 0 the PMOS sources were cut off and the loads ran 12-19 % short: the
+     - vga_stage's IC1 sinks (20/1 copies of an 8/4 diode) carried 0.74-0.81 of 10 IC1. At
+       code 0 the PMOS sources were cut off and the loads ran 12-19 % short, so the
        common-mode loop was open for codes 0-12.
      - High
-     - IC1 mirror built of one 4/2 finger; sinks at 12 IC1, so the PMOS sources keep
+     - IC1 mirror built of one 4/2 finger, with the sinks at 12 IC1, so the PMOS sources keep
        10 IC2 + 2 IC1.
-     - vga_stage_op (load current at codes 0, 6, 12, 58-63; PMOS source at code 0)
+     - vga_stage_op (load current at codes 0, 6, 12 and 58-63, PMOS source at code 0)
    * - E2
-     - The code-0 common-mode row passed a dead loop: its residual equalled its peak and
-       the overshoot was clamped to 0.
+     - The code-0 common-mode row passed a dead loop. Its residual equalled its peak, and the
+       overshoot was clamped to 0.
      - High
-     - Residual rows 1 us after the step; overshoot measured after the return passes half
-       the peak, with no clamp.
+     - Residual rows 1 us after the step, and the overshoot measured after the return passes
+       half the peak, with no clamp.
      - vga_stage_cm (cmfb_residual_code0/32/63)
    * - E3
-     - The CMFB's "1.3 pF" was a regular-Vt PMOS in depletion (0.25-0.29 pF); the tail
-       hold "2.5 pF" was 1.2-1.9 pF; the TIA's "30 pF" 19-20 pF.
+     - The CMFB's "1.3 pF" was a regular-Vt PMOS in depletion (0.25-0.29 pF), the tail hold
+       "2.5 pF" was 1.2-1.9 pF, and the TIA's "30 pF" 19-20 pF.
      - High
-     - MIM capacitors in vga_stage (0.30 pF, 2.48 pF); MOS capacitors elsewhere held in
-       inversion, each comment giving its value at its bias.
+     - MIM capacitors in vga_stage (0.30 pF, 2.48 pF). MOS capacitors elsewhere are held in
+       inversion, and each comment gives the value at its bias.
      - vga_stage_cm, thd
    * - E4
-     - The mean-current sink saturated at 220 uA at 1.71 V, and REF - OUT reached 36 mV
-       at 260 uA.
+     - The mean-current sink saturated at 220 uA at 1.71 V, and REF - OUT reached 36 mV at
+       260 uA.
      - High
-     - Headroom for the sink; the range is stated as 5-250 uA.
+     - Headroom for the sink. The range is stated as 5-250 uA.
      - dcoc_loop at 250 uA
    * - E5
      - The V-I converter's own loop had no row.
      - Medium
-     - A row on its phase margin.
-     - dcoc_vi
+     - A row on its phase margin. The V-I loop was later taken out, and VC now drives the
+       sink directly (the design failures, section dcoc, fourth cut (review repairs)).
+     - dcoc_loop (phase margin, dark and at 250 uA)
    * - E6
-     - The standing 10 uA source gave 8.7-9.3 uA (its switch left it in triode).
+     - The standing 10 uA source gave 8.7-9.3 uA, because its switch left it in triode.
      - Low
-     - Wider switch; a row on the standing current.
+     - A wider switch, and a row on the standing current.
      - dcoc_loop
    * - E7
      - Comments and documents disagreed with the devices (V-I pair region, tail copy ratio,
@@ -200,27 +201,28 @@ Review of the first cut
      - Each corrected.
      - reading
    * - E8
-     - A 2 us supply ramp at code 32 railed the integrator and took 110-115 us to settle.
+     - A 2 us supply ramp at code 32 railed the integrator, which took 110-115 us to settle.
      - Medium
-     - Start-up row.
+     - A start-up row.
      - power_up
    * - E9
      - Outside signoff (without ngbehavior=hsa) plain ngspice stopped at ss, 85 C on a
        negative Vsat in gain_ctrl's XNC.
      - Low
-     - The README says how a deck is run outside signoff.
+     - The README says how to run a deck outside signoff.
      - reading
    * - E10
-     - The mean-current loop was the largest share of the noise at max gain (80-133 nA),
-       and a short overload charged its integrator for microseconds.
+     - The mean-current loop was the largest share of the noise at max gain (80-133 nA), and
+       a short overload charged its integrator for microseconds.
      - High
-     - Its share under 50 nA at every corner; recovery from 1 mA for 100 ns under 1 us.
+     - Its share held under 50 nA at every corner, and recovery from 1 mA for 100 ns under
+       1 us.
      - noise (in_dcoc_na), overload
    * - E11
-     - Stepping the code down under data starved the loads for ~8 ns: the tail followed
-       IC2 in 10 ns, the IC1 sinks in 40-60 ns, and the gain spiked ~4 dB.
+     - Stepping the code down under data starved the loads for ~8 ns. The tail followed IC2
+       in 10 ns and the IC1 sinks in 40-60 ns, and the gain spiked ~4 dB.
      - Medium
-     - A code-step bench; the one-code step keeps the eye open.
+     - A code-step bench. A step of one code keeps the eye open.
      - codestep
    * - E12
      - At power-up the integrator's capacitor to VDD carried VC up with the supply, so the
@@ -232,10 +234,10 @@ Review of the first cut
 Review of the offset loop's plan
 --------------------------------
 
-Mismatch runs of the first cut showed the VGA's own offset, amplified, cutting the least
-load current under data to 6.6 % of its mean. The plan added a slow loop, vga_offset, from
-stage 2's outputs to stage 1's outputs. One reviewer read only the specification and the
-plan, and worked cases through it on paper.
+Mismatch runs of the first cut showed the VGA's own offset, amplified, cutting the least load
+current under data to 6.6 % of its mean (the design failures, section VGA offset over
+mismatch). The plan added a slow loop, vga_offset, from stage 2's outputs to stage 1's
+outputs. It was reviewed on paper from the specification and the plan alone.
 
 .. list-table::
    :header-rows: 1
@@ -244,30 +246,30 @@ plan, and worked cases through it on paper.
    * - Case
      - Failing case
      - Severity
-     - Fix
+     - Fix or reason for none
      - Covered by
    * - V1
-     - The sense pair's gates (4/8 each) put 60-180 fF on stage 2's outputs, moving their
-       pole from ~550 to 325-440 MHz; the data swing also cut the pair's gain to ~0.2.
+     - The sense pair's gates (4/8 each) put 60-180 fF on stage 2's outputs and move their
+       pole from ~550 to 325-440 MHz. The data swing also cuts the pair's gain to ~0.2.
      - High
      - 1 Mohm res_high_po in series with each gate (~56 kohm of distributed RC at 500 MHz).
      - vga_stage_ac, ac_max
    * - V2
-     - VI's window closes at 1.71 V with a 1.26 V common mode: the integrator's floor meets
-       VR.
+     - VI's window closes at 1.71 V with a 1.26 V common mode, where the integrator's floor
+       meets VR.
      - Medium
-     - Not a real case (the 1.26 V common mode comes with 1.89 V); VI's room is a row.
+     - Not a real case, since the 1.26 V common mode comes with 1.89 V. VI's room is a row.
      - vga_offset_loop (vi_room_mv_code63 at every corner)
    * - V3
-     - The correction's range is short at code 0 (100 uA needed for a 3-sigma offset
-       against 40 uA on the negative side).
+     - The correction's range is short at code 0. A 3-sigma offset needs 100 uA, against
+       40 uA on the negative side.
      - Medium
-     - Accepted: the loop clamps at low codes, where the VGA's gain of ~0.1 keeps offsets
-       small; stated in the block's header.
+     - Accepted. The loop clamps at low codes, where the VGA's gain of ~0.1 keeps offsets
+       small, as the block's header states.
      - typ over mismatch
    * - V4
-     - Supply ripple above the loop's band reached the output differentially (VI held to
-       VSS, VR following VDD).
+     - Supply ripple above the loop's band reaches the output differentially, with VI held to
+       VSS and VR following VDD.
      - Medium
      - The integrating capacitor goes to VDD, so VI follows VDD as VR does.
      - none (the benches' supply is ideal)
@@ -279,19 +281,19 @@ plan, and worked cases through it on paper.
    * - V6
      - The correction's noise is ~2.7 times the plan's figure.
      - Low
-     - None; it stays a small share.
+     - None, since it stays a small share.
      - noise
    * - V7
      - The correction devices load stage 1's outputs with 15-20 fF, not 10.
      - Low
-     - None; counted in the stage-pole row.
+     - None, since it is counted in the stage-pole row.
      - vga_stage_ac
 
 Results
 -------
 
-Each case's rows, with the figure at tt and the worst corner (or the range over the
-mismatch samples), from the sign-off run named below. Where no row shows a case, the line
+Each case's rows, with the figure at tt and at the worst corner (or the range over the
+mismatch samples), from the sign-off run named below. Where no row shows a case, its line
 says what does.
 
 .. tables: review

@@ -60,15 +60,10 @@ def response(runs, schematic):
 
 def eye(runs):
     table = measure.read_columns(run_file(runs, "typ", "tt", "eye.txt"), 2)
-    t, v = table[:, 0], table[:, 1]
-    period = 2.5e-9
-    span = np.linspace(0, 2 * period, 200)
+    span, traces = measure.eye_traces(table[:, 0], table[:, 1], 2.5e-9, 400e-9)
     figure, axis = plt.subplots(figsize=(6, 4))
-    start = 10e-9 + period * np.ceil((400e-9 - 10e-9) / period)
-    while start + 2 * period <= t[-1]:
-        axis.plot(1e9 * span, 1e3 * np.interp(start + span, t, v), color="tab:blue", alpha=0.15,
-                  linewidth=0.8)
-        start += period
+    for times, volts in traces:
+        axis.plot(1e9 * times, 1e3 * volts, color="tab:blue", alpha=0.15, linewidth=0.8)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("OUTP - OUTN (mV)")
     axis.set_title("PRBS7 at 400 Mb/s, tt, extracted core")

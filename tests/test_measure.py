@@ -340,3 +340,20 @@ def test_eye_stop_limits_the_window():
 def test_codestep_without_its_records_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["codestep"]) == 1
+
+
+def test_eye_traces_centre_the_eye():
+    # NRZ of alternating pairs, edges at 0.3 of a bit: every two-bit trace must cross
+    # its mean a quarter and three quarters across, the eye's centre half-way
+    period = 2.5e-9
+    t = np.linspace(0, 200 * period, 200 * 100 + 1)
+    bits = [(k // 2) % 2 for k in range(201)]
+    v = np.array([bits[int((x - 0.3 * period) // period) + 1] if x >= 0.3 * period else 1
+                  for x in t], dtype=float) - 0.5
+    span, traces = measure.eye_traces(t, v, period, 10 * period)
+    assert span == pytest.approx(2 * period)
+    assert len(traces) > 50
+    for times, volts in traces[1:-1]:
+        crossings = times[1:][np.sign(volts[1:]) != np.sign(volts[:-1])]
+        for c in crossings:
+            assert min(abs(c - 0.5 * period), abs(c - 1.5 * period)) < 0.02 * period

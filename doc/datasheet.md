@@ -226,6 +226,16 @@ each code is the output at the end of the on half-step less the mean of the two 
 half-steps, over 20 uA. The table's test_mode_error row compares it with the 1 MHz
 transimpedance at each of the four codes.
 
+Conditions: the receiver is dark and the AGC has held its code long enough for the VGA
+offset loop to settle (~1 ms) before TEST rises; in the dark the AGC rests at code 63, as in
+the bench. Test mode turns the mean-current loop off, so it tests the dark receiver. The
+sequence is too short for the offset loop to follow the four codes: it keeps the
+correction of the AGC's code. With the AGC at code 0 instead, one sample of ten (sample 9)
+reads 1.71 dB at code 44 (scratch run of the testmode bench with AGC_CODE = 0, 2026-12-23).
+Without mismatch the code-44 reading is 0.48 dB short of the AC gain at tt (`signoff sim` of
+testmode, 2026-12-23): stage 2 compresses the 47 mV step (failure notes, test mode over
+mismatch).
+
 ## Verilog-A model
 
 model/ormtia.va carries the chain as its equations, with the ports of the transistor chain:
@@ -285,8 +295,11 @@ From the CI run of 7b1a647 (signoff run of each cell, extracted):
 The drawn core, two vga_stage instances and one gain_ctrl, takes 16 138 um2. Both cells pass the kit's KLayout deck and Magic's full rules with no error,
 and LVS matches. The extracted netlist carries Magic's wiring and device capacitance but
 the isolated p-wells' junction to the deep n-well only as an area term (~5 fF an output,
-against 18-30 fF from the kit's pw2dn at its bias): a hand estimate puts the stage pole
-4-8 % lower than extracted (746 MHz at ss_hot, still over 650 MHz). The schematics of the
+against 18-30 fF from the kit's pw2dn at its bias). With 25 fF added by hand from each
+output of each stage to VDD (scratch copies of the extracted runs, 2026-12-23), the stage
+pole at code 63 falls from 768 to 707 MHz at ss_hot_rlow (limit 650) and the chain's
+bandwidth at max gain from 590 to 547 MHz at tt and from 455 to 426 MHz at ss_hot_rlow
+(limit 250). The schematics of the
 drawn cells no longer carry the well-junction capacitors or wire loads that stood in
 before.
 
