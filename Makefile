@@ -16,7 +16,7 @@ DRAWN     := vga_stage gain_ctrl
 EXTRACTED := vga_stage_ac gain_ctrl_k ac_max gainlaw
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings mismatch reset-test seq-bench flow model model-check agc docs plots clean
+.PHONY: all typ gainlaw testmode test lint unit cosim layout extract crossings fingers mismatch reset-test seq-bench flow model model-check agc docs plots clean
 
 all: cosim
 
@@ -62,6 +62,19 @@ CROSSING_BENCHES := bias_copy dac_sign gain_ctrl_k tia_ac testgen_i vga_stage_op
 crossings: layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
 	  --out build/crossings/all
+
+# PER-FINGER CHECK, run once outside CI: the schematic-only blocks with each multi-finger MOSFET
+# split into its fingers, as the drawn core is extracted (the datasheet, devices split into fingers)
+FINGER_BENCHES := bias_copy dac_sign tia_ac testgen_i outbuf_ac dcoc_loop vga_offset_loop supply ac_max gainlaw
+FINGER_CORNERS := tt,ss_cold,ss_hot,ss_hot_rlow,ff_cold
+fingers: layout
+	$(PYTHON) benches/fingers.py
+	signoff sim benches/fingers.toml $(FINGER_BENCHES) --corner $(FINGER_CORNERS) \
+	  --samples 0 -j 4 --out build/fingers/all
+	signoff sim signoff/ormtia.toml $(FINGER_BENCHES) --corner $(FINGER_CORNERS) \
+	  --samples 0 -j 4 --out build/fingers/whole
+	$(PYTHON) benches/fingers.py compare build/fingers/whole build/fingers/all > build/fingers/compare.txt
+	@sed -n '/^largest/,/^rows/p' build/fingers/compare.txt
 
 lint:
 	verilator --lint-only -Wall $(RTL)

@@ -70,6 +70,8 @@ Bden dend 0 v = v(sel) > 0.5 ? v(oden) : v(qden)
 
 .control
 pre_osdi ormtia.osdi
+* test codes, as the sequencer holds them
+compose codes values 8 20 32 40
 option reltol=1e-5
 save vdd outp outn step busy done f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 tran 1n 36.4u 0 1n
@@ -142,7 +144,7 @@ alter vsel dc = $&vsup
 let zac = vector(4)
 let i = 0
 while i < 4
-  let code = 8 + 12 * i
+  let code = codes[i]
   let bit = 0
   while bit < 6
     let level = vsup * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
@@ -164,7 +166,7 @@ let s = 0
 while s < 3
   let i = 0
   while i < 4
-    let code = 8 + 12 * i
+    let code = codes[i]
     let r = reading[4 * s + i]
     let z = zac[i]
     if r > 0
@@ -185,7 +187,7 @@ while s < 3
 end
 let i = 0
 while i < 4
-  let code = 8 + 12 * i
+  let code = codes[i]
   let z = zac[i]
   echo "zac_ohm_code$&code = $&z"
   let i = i + 1

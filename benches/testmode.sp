@@ -1,5 +1,5 @@
 ormtia test mode with the sequencer
-* TEST rises at 200 ns; the sequencer holds codes 8, 20, 32 and 44 for three
+* TEST rises at 200 ns; the sequencer holds codes 8, 20, 32 and 40 for three
 * half-steps each (test current off, on, off) with DC_EN = 0. A reading is
 * OUTP - OUTN just before the end of the on half-step less the mean of the two
 * off half-steps, over 20 uA. Then the 1 MHz AC transimpedance at the same
@@ -10,6 +10,8 @@ ormtia test mode with the sequencer
 Ipd 0 pd dc 0 ac 1
 
 .control
+* test codes, as the sequencer holds them
+compose codes values 8 20 32 40
 option reltol=1e-5
 tran 0.2n 8.3u
 let vdiff = v(outp) - v(outn)
@@ -31,7 +33,7 @@ let i = 0
 while i < 4
   let n = 3 * i
   let reading[i] = (vread[n + 2] - (vread[n + 1] + vread[n + 3]) / 2) / 20u
-  let code = 8 + 12 * i
+  let code = codes[i]
   let r = reading[i]
   echo "reading_ohm_code$&code = $&r"
   let i = i + 1
@@ -42,7 +44,7 @@ alter vsel dc = $&vsup
 let zac = vector(4)
 let i = 0
 while i < 4
-  let code = 8 + 12 * i
+  let code = codes[i]
   let bit = 0
   while bit < 6
     let level = vsup * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
@@ -61,7 +63,7 @@ end
 let worst = 0
 let i = 0
 while i < 4
-  let code = 8 + 12 * i
+  let code = codes[i]
   let z = zac[i]
   let r = reading[i]
   echo "zac_ohm_code$&code = $&z"

@@ -88,7 +88,8 @@ First review of the plan
      - Test-mode readings at code 4 sat under the simulator's default tolerance, and a code
        change moves the outputs' common mode just before a reading.
      - Medium
-     - Codes 8, 20, 32 and 44, each read off, on and off, at reltol 1e-5.
+     - Codes 8, 20, 32 and 40 (44 until stage 2's compression moved it), each read off, on
+       and off, at reltol 1e-5.
      - testmode_floor
    * - D12
      - With u within +/-1.19 the ideal law spans 44.6 dB, so the 45 dB stretch was out of

@@ -97,7 +97,7 @@ module ormtia_seq #(
       4'd0, 4'd1, 4'd2:    step_code = 6'd8;
       4'd3, 4'd4, 4'd5:    step_code = 6'd20;
       4'd6, 4'd7, 4'd8:    step_code = 6'd32;
-      default:             step_code = 6'd44;
+      default:             step_code = 6'd40;
     endcase
   endfunction
 

@@ -17,7 +17,7 @@ XNPC pd pd xp xp sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=4
 
 * PMOS SOURCES
 * Unit: one 4/4 finger per Ilsb, Vov ~0.2 V; the diode is 10 units
-XPD pd pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=4 nf=10 ad=6.38 as=6.38 pd=46.8 ps=46.8
+XPD pd pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=4 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 XS0 s0 pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS1 s1 pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XS2 s2 pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

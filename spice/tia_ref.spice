@@ -6,7 +6,7 @@
 * Junction areas: ad=as=0.29*W*(nf+1)/(2*nf), pd=ps=(nf+1)*(W/nf+0.29)
 .subckt tia_ref VDD VSS VB REF
 * Replica NMOS: tia's 36/0.5 at 1/4, same finger width
-XMN MID MID VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=0.5 nf=4 ad=1.63 as=1.63 pd=12.4 ps=12.4
+XMN MID MID VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=0.5 nf=4 ad=1.63 as=1.63 pd=12.7 ps=12.7
 * Replica inverter PMOS: tia's 32/0.35 at 1/4
 XMP MID MID VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 * Replica assist source: tia's 400/1 at 1/4, on the tia's VB

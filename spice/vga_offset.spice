@@ -34,10 +34,10 @@ XCI VDD VI VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=20 nf=4 ad=18.1 as=18.1 p
 
 * CORRECTION
 * Reference: 40 uA into the PMOS diode sets VR, the gate of the CORN source
-XMN4 PR IB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4
-XMRD PR PR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=4.64 pd=38.3 ps=38.3
+XMN4 PR IB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+XMRD PR PR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 * Sources: lvt 32/1, gm ~0.36 mS at 40 uA; VR ~VDD - 0.68 V keeps VI clear of the sense
 * tail (>= 0.36 V of room at every corner)
-XMCP CORP VI VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=4.64 pd=38.3 ps=38.3
-XMCN CORN PR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=4.64 pd=38.3 ps=38.3
+XMCP CORP VI VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+XMCN CORN PR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 .ends vga_offset

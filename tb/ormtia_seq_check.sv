@@ -36,7 +36,7 @@ module ormtia_seq_check #(
   );
 
   // WHAT THE SPECIFICATION ASKS
-  // Half-step h (0-11) of a sequence holds code 8, 20, 32 or 44 for h / 3 = 0-3, the test
+  // Half-step h (0-11) of a sequence holds code 8, 20, 32 or 40 for h / 3 = 0-3, the test
   // current on in the middle one of each three. Responses are counted from TEST as sampled on clock edges: the design
   // acts on the sample two edges old (its synchroniser) and registers its outputs.
   localparam int HALF_STEPS = 12;
@@ -48,7 +48,7 @@ module ormtia_seq_check #(
       0:       sequence_code = 6'd8;
       1:       sequence_code = 6'd20;
       2:       sequence_code = 6'd32;
-      default: sequence_code = 6'd44;
+      default: sequence_code = 6'd40;
     endcase
   endfunction
 

@@ -133,7 +133,12 @@ timing, DRC, LVS and antenna figures.
 build/layout. `make extract` runs DRC and LVS on it and prints the core's rows (vga_stage_ac,
 gain_ctrl_k, ac_max, gainlaw) from the schematic and from the extracted netlist side by side,
 at CORNER. `make crossings` runs each block's shortest bench at the corner crossings that the
-sign-off corners leave out (once, outside CI).
+sign-off corners leave out (once, outside CI). `make mismatch` runs the mismatch benches
+(typ, testmode, gainlaw, vga_stage_op, ac_max) over 30 samples at tt, where CI runs 10 for
+the eye and test-mode rows. `make fingers` writes the schematic-only blocks with each
+multi-finger device split into its fingers, as Magic extracts a drawn device, and runs their
+benches and the chain's at the five corners into build/fingers/all; `python3
+benches/fingers.py compare WHOLE FINGERS` sets two such run folders side by side.
 
 A bench deck can also be run by hand. `signoff sim signoff/ormtia.toml BENCH --corner tt`
 writes the full deck (corner models, parameters and cells) to

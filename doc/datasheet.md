@@ -191,6 +191,11 @@ A fixed 40 uA a side from IB joins each stage's pair and loads, which narrows ea
 range. The DAC's step is IREF/10 (u reaches +/-1.43), which keeps the law within +/-1.5 dB of
 one line over more than 45 dB at every corner (gain_law_range_stretch in the table).
 
+The output mirrors' cascodes share one fixed gate, so the master that carries 1.3-1.6 uA at
+either end of the code range has its cascode in triode, and that side's copies run 1.2-6.6 %
+high (0.8 % at the 33 uA end). The fitted k takes this in; every gain-law row holds with it
+(failure notes, gain_ctrl).
+
 ![Gain law at the five corners](gainlaw.png)
 
 ## Frequency response at maximum gain
@@ -221,7 +226,7 @@ the correction clamps for large offsets; the VGA's gain there is ~0.1.
 ## Test mode
 
 While TEST is high the sequencer turns the mean-current loop off and, at codes 8, 20, 32
-and 44, holds the test current off, on and off for 32 clock cycles each. The reading at
+and 40, holds the test current off, on and off for 32 clock cycles each. The reading at
 each code is the output at the end of the on half-step less the mean of the two off
 half-steps, over 20 uA. The table's test_mode_error row compares it with the 1 MHz
 transimpedance at each of the four codes.
@@ -231,10 +236,11 @@ offset loop to settle (~1 ms) before TEST rises; in the dark the AGC rests at co
 the bench. Test mode turns the mean-current loop off, so it tests the dark receiver. The
 sequence is too short for the offset loop to follow the four codes: it keeps the
 correction of the AGC's code. With the AGC at code 0 instead, one sample of ten (sample 9)
-reads 1.71 dB at code 44 (scratch run of the testmode bench with AGC_CODE = 0, 2026-12-23).
-Without mismatch the code-44 reading is 0.48 dB short of the AC gain at tt (`signoff sim` of
-testmode, 2026-12-23): stage 2 compresses the 47 mV step (failure notes, test mode over
-mismatch).
+read 1.71 dB at the top code, then 44 (scratch run of the testmode bench with AGC_CODE = 0,
+2026-12-23). Without mismatch the code-40 reading is 0.33 dB short of the AC gain at tt
+(`signoff sim` of testmode, 2026-12-23), where stage 2 compresses the step a little. At
+code 44 it was 0.48 dB, and one sample of 30 read 1.04 dB, so the top code is 40 (failure
+notes, test mode over mismatch).
 
 ## Verilog-A model
 
@@ -319,6 +325,34 @@ mirror were corrected. Every row held.
 | ss_rclow | ss, 1.8 V, 27 C, R and C low | every row met |
 | ff_rchigh | ff, 1.8 V, 27 C, R and C high | load current at code 63 +4.78 % |
 | ss_hot_rclow | ss, 1.71 V, 85 C, R and C low | stage pole at code 63 767 MHz (limit 650); chain 76.8 dBohm, 456 MHz |
+
+## Devices split into fingers
+
+The kit's corner threshold shift has a term in 1/W of each instance, so a device written as
+one instance of W and nf reads another Vth than the nf fingers of W/nf that a drawing makes.
+The drawn core is extracted finger by finger; the schematic-only blocks (bias, dac, dcoc,
+testgen, tia, tia_ref, outbuf, vga_offset) are written as whole devices. `make fingers`
+splits each of their multi-finger devices into its fingers (benches/fingers.py) and runs
+their block benches and the chain's supply, ac_max and gainlaw benches at the five corners,
+then the same benches with whole devices, and sets the figures side by side. In its run on
+2026-12-23 (the target's commands at -j 2, on the tree of commit 4b868dd, whose junctions of
+tia_ref's XMN and vga_offset's XMRD, XMCP and XMCN were corrected afterwards) every row held
+with fingers and with whole devices. The largest moves with fingers:
+
+| figure | whole devices | fingers | corner |
+|---|---|---|---|
+| outbuf current, lowest input common mode | 0.480 mA | 0.521 mA (+8.5 %) | ff_cold |
+| outbuf current, lowest input common mode | 0.546 mA | 0.506 mA (-7.3 %) | ss_cold |
+| outbuf bandwidth | 2550 MHz | 2658 MHz (+4.2 %) | ff_cold |
+| chain supply current, code 0 | 8.61 mA | 8.67 mA (limit 11) | ff_cold |
+| TIA bandwidth | 1546 MHz | 1587 MHz (+2.6 %) | ff_cold |
+| DAC current at code 31 | -0.561 uA | -0.602 uA (limit -2 to 0) | ff_cold |
+| chain bandwidth at code 63 | 746 MHz | 751 MHz | ff_cold |
+| gain-law span | 46.93 dB | 46.89 dB | ss_cold |
+
+The buffer's tails are 30 fingers of its 1.5 um reference device. Split, each finger has the
+reference's Vth and the tail copies it at 1:30 at every corner (0.506-0.531 mA); as one 45 um
+device its Vth shift differs from the reference's, and it reads 0.480-0.564 mA.
 
 ## Not yet shown
 
