@@ -326,6 +326,26 @@ mirror were corrected. Every row held.
 | ff_rchigh | ff, 1.8 V, 27 C, R and C high | load current at code 63 +4.78 % |
 | ss_hot_rclow | ss, 1.71 V, 85 C, R and C low | stage pole at code 63 767 MHz (limit 650); chain 76.8 dBohm, 456 MHz |
 
+## Mismatch over 30 samples
+
+CI runs the eye and test-mode rows over 10 mismatch samples at tt for its time, and the other
+mismatch rows over 30. `make mismatch` runs all of them over 30 samples. The typ, gainlaw,
+vga_stage_op and ac_max benches were run so on 2026-12-23 at commit 4b868dd, and testmode at
+commit fb162aa (its top code 40), both with the core extracted:
+
+| row | 30 samples | limit | outside |
+|---|---|---|---|
+| eye_height_mismatch | 157.7 to 168.5 mV | >= 100 mV | 0 |
+| eye_load_margin_mismatch | 36.4 to 42.5 % | >= 20 % | 0 |
+| test_mode_error_mismatch | 0.10 to 0.73 dB | <= 1 dB | 0 |
+| gain_law_range_mismatch | 44.4 to 47.4 dB | >= 30 dB | 0 |
+| transimpedance_max_mismatch | 77.1 to 80.3 dBohm | >= 66 dBohm | 0 |
+| bandwidth_max_mismatch | 542 to 636 MHz | >= 250 MHz | 0 |
+| load_current_code0_mismatch | -8.0 to +8.1 % | +/-5 % | 10 |
+| load_current_code63_mismatch | -14.2 to +29.5 % | +/-5 % | 21 |
+
+With the top code at 44, the same testmode run read one sample of 30 at 1.04 dB.
+
 ## Devices split into fingers
 
 The kit's corner threshold shift has a term in 1/W of each instance, so a device written as

@@ -351,7 +351,9 @@ Figures from `signoff sim` runs of the named benches on the schematic, on 2026-1
   then 3 dB smaller, and the plan's 0.3 dB of compression holds there. Scratch copies of the
   30-sample runs with the sequencer at code 40 (2026-12-23) read 0.33 dB without mismatch
   (0.48 before), sample 24 0.73 dB, sample 15 0.62 dB and sample 7 0.57 dB. The test now
-  reads the law up to code 40 of 63. The planted sequencer fault moves to 44.
+  reads the law up to code 40 of 63. The planted sequencer fault moves to 44. The full
+  30-sample run at commit fb162aa (`signoff sim` of testmode, 2026-12-23) reads 0.10-0.73 dB,
+  every sample within the limit.
 
 ## dcoc, fourth cut (review repairs)
 
