@@ -77,7 +77,7 @@ XI5P c5n CODE5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0
 XJ5N c5 c5n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XJ5P c5 c5n VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* wire load
+* wire load, fixed at every corner
 CW1 IOUT VSS 20f
 CW2 pd VSS 10f
 .ends

@@ -113,7 +113,7 @@ XMST ST PB_FILTERED VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=4 ad=2.9 as=
 * since its gate charge loads IPD (40/0.5 cost 8 % of bandwidth)
 XSST ISINK ENB ST ST sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
 
-* wire load
+* wire load, fixed at every corner
 CWC VC VSS 2f
 CWG GN VSS 2f
 .ends dcoc

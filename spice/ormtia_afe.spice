@@ -33,7 +33,7 @@ Xbuf VDD VSS s2p s2n OUTP OUTN ib_buf outbuf
 * VGA offset loop: senses stage 2, corrects at stage 1
 Xvoc VDD VSS s2p s2n s1p s1n ib_voc vga_offset
 
-* Wire loads between blocks: ~0.1 fF/um of minimum metal2 over the routes of the floorplan
+* Wire loads between blocks: ~0.1 fF/um of minimum metal2 over the routes of the floorplan, fixed at every corner
 Cw_ipd IPD VSS 10f
 Cw_tia tia_out VSS 8f
 Cw_ref ref VSS 8f

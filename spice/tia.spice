@@ -22,7 +22,7 @@ XRFL VBD VB VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 XCB VDD VB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=140 L=20 nf=4 ad=25.4 as=25.4 pd=176 ps=176
 * Rf: ~1.0 kohm with its head, sets Z ~830 ohm with loop gain ~8
 XRF IN OUT VSS sky130_fd_pr__res_high_po W=2 L=4.9
-* wire load
+* wire load, fixed at every corner
 CWI IN VSS 5f
 CWO OUT VSS 5f
 .ends tia
