@@ -316,11 +316,8 @@ before.
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench at the crossings the sign-off corners
-leave out, outside CI. The vga_stage benches (vga_stage_op, vga_stage_ac, vga_stage_cm,
-vga_offset_loop) were run on 2026-12-23 at commit c57eb6f with the core extracted; the other
-blocks' benches (bias_copy, dac_sign, gain_ctrl_k, tia_ac, testgen_i, outbuf_ac, dcoc_loop,
-ac_max) at commit edfadcb, before the vga_stage bench currents and the VGA offset loop's
-mirror were corrected. Every row held.
+leave out, outside CI. Its run on 2026-12-23 at commit 4d6ddb0 (the circuits of the CI run
+of b970453), with the core extracted, held every row.
 
 | crossing | process, supply, temperature, passives | closest row |
 |---|---|---|
@@ -328,7 +325,7 @@ mirror were corrected. Every row held.
 | ff_hot_vlow | ff, 1.71 V, 85 C, R high, C low | load current at code 63 +4.91 % (limit 5 %) |
 | ss_rclow | ss, 1.8 V, 27 C, R and C low | every row met |
 | ff_rchigh | ff, 1.8 V, 27 C, R and C high | load current at code 63 +4.78 % |
-| ss_hot_rclow | ss, 1.71 V, 85 C, R and C low | stage pole at code 63 767 MHz (limit 650); chain 76.8 dBohm, 456 MHz |
+| ss_hot_rclow | ss, 1.71 V, 85 C, R and C low | stage pole at code 63 764 MHz (limit 650); chain 76.7 dBohm, 456 MHz |
 
 ## Mismatch over 30 samples
 
@@ -359,9 +356,8 @@ testgen, tia, tia_ref, outbuf, vga_offset) are written as whole devices. `make f
 splits each of their multi-finger devices into its fingers (benches/fingers.py) and runs
 their block benches and the chain's supply, ac_max and gainlaw benches at the five corners,
 then the same benches with whole devices, and sets the figures side by side. In its run on
-2026-12-23 (the target's commands at -j 2, on the tree of commit 4b868dd, whose junctions of
-tia_ref's XMN and vga_offset's XMRD, XMCP and XMCN were corrected afterwards) every row held
-with fingers and with whole devices. The largest moves with fingers:
+2026-12-23 at commit 4d6ddb0 (the circuits of the CI run of b970453) every row held with
+fingers and with whole devices. The largest moves with fingers:
 
 | figure | whole devices | fingers | corner |
 |---|---|---|---|
@@ -371,7 +367,7 @@ with fingers and with whole devices. The largest moves with fingers:
 | chain supply current, code 0 | 8.61 mA | 8.67 mA (limit 11) | ff_cold |
 | TIA bandwidth | 1546 MHz | 1587 MHz (+2.6 %) | ff_cold |
 | DAC current at code 31 | -0.561 uA | -0.602 uA (limit -2 to 0) | ff_cold |
-| chain bandwidth at code 63 | 746 MHz | 751 MHz | ff_cold |
+| chain bandwidth at code 63 | 745 MHz | 751 MHz | ff_cold |
 | gain-law span | 46.93 dB | 46.89 dB | ss_cold |
 
 The buffer's tails are 30 fingers of its 1.5 um reference device. Split, each finger has the

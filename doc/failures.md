@@ -596,4 +596,5 @@ fit of tt.
   split (5.8 drain, 6.96 source). Cause: values kept from earlier widths, or written from the
   other formula. Fix: written from the header's formula. Every node concerned sits in a loop
   of a few kHz or at a bias, and the `make fingers` run before the fix (at commit 4b868dd)
-  met every row.
+  met every row. Its run after the fix (at commit 4d6ddb0) met every row with the same
+  largest moves.
