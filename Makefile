@@ -33,7 +33,7 @@ $(COSIM_LIB): tb/ormtia_seq_cosim.v $(RTL)
 # Each script runs in build/layout and writes CELL.gds there.
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 \

@@ -453,6 +453,13 @@ def code_range(text):
     return lo, hi
 
 
+def add_bit_timing(command, eye_start=False):
+    command.add_argument("--bit-period", type=float, default=2.5e-9)
+    command.add_argument("--first", type=float, default=10e-9)
+    if eye_start:
+        command.add_argument("--start", type=float, default=400e-9)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -469,27 +476,21 @@ def main(argv=None):
     thd.set_defaults(run=command_thd)
     eyes = commands.add_parser("eye")
     eyes.add_argument("--data")
-    eyes.add_argument("--bit-period", type=float, default=2.5e-9)
-    eyes.add_argument("--first", type=float, default=10e-9)
-    eyes.add_argument("--start", type=float, default=400e-9)
+    add_bit_timing(eyes, eye_start=True)
     eyes.set_defaults(run=command_eye)
     summary = commands.add_parser("summary")
     summary.add_argument("--folder", required=True)
     summary.add_argument("--svg")
-    summary.add_argument("--bit-period", type=float, default=2.5e-9)
-    summary.add_argument("--first", type=float, default=10e-9)
-    summary.add_argument("--start", type=float, default=400e-9)
+    add_bit_timing(summary, eye_start=True)
     summary.set_defaults(run=command_summary)
     codestep = commands.add_parser("codestep")
-    codestep.add_argument("--bit-period", type=float, default=2.5e-9)
-    codestep.add_argument("--first", type=float, default=10e-9)
+    add_bit_timing(codestep)
     codestep.add_argument("--first-step", type=float, default=300e-9)
     codestep.add_argument("--second-step", type=float, default=630e-9)
     codestep.set_defaults(run=command_codestep)
     pwl = commands.add_parser("pwl")
     pwl.add_argument("--periods", type=int, default=3)
-    pwl.add_argument("--bit-period", type=float, default=2.5e-9)
-    pwl.add_argument("--first", type=float, default=10e-9)
+    add_bit_timing(pwl)
     pwl.add_argument("--mean", type=float, default=50e-6)
     pwl.add_argument("--peak", type=float, default=80e-6)
     pwl.add_argument("--edge", type=float, default=100e-12)

@@ -7,83 +7,34 @@ snap internal
 load vga_stage
 
 # HELPERS
-# 5 nm grid
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
-    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-proc hwire {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}] }
-proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
+source [file join [file dirname [info script]] draw.tcl]
 
 # vias with the kit's end enclosures; via1 m1 long in y (on a strip) or x (on a strap)
 proc via1 {x y {dir v}} {
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    paint_box via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
     if {$dir eq "v"} {
-        rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+        paint_box m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
     } else {
-        rect m1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+        paint_box m1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
     }
-    rect m2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    paint_box m2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 proc via2 {x y} {
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-    rect m2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
-    rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    paint_box via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    paint_box m2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+    paint_box m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
 }
 proc via3 {x y} {
-    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect m4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    paint_box via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    paint_box m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    paint_box m4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
 }
 proc stack12 {x y {dir h}} { via1 $x $y $dir; via2 $x $y }
-
-# kit generator device, guard 0, diffusion centred at x y
-proc dev {name gen w l nf x y {topc 1} {botc 1}} {
-    set off [expr {[string match *pfet* $gen] ? 0.18 : 0.155}]
-    set p [dict merge [sky130::${gen}_defaults] \
-        [list w $w l $l nf $nf guard 0 topc $topc botc $botc]]
-    box values 0 0 0 0
-    magic::gencell sky130::$gen $name {*}$p
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    set yo [expr {$y + ($topc - $botc) * $off}]
-    getcell $def child 0 0 parent [g $x]um [g $yo]um
-    identify $name
-    select clear
-}
 
 # strip k and finger j of a device whose diffusion starts at x0
 proc sx {x0 l k} { return [expr {$x0 + 0.145 + $k * ($l + 0.29)}] }
 proc fx {x0 l j} { return [expr {$x0 + 0.29 + $l / 2.0 + $j * ($l + 0.29)}] }
 proc diffw {l nf} { return [expr {$nf * ($l + 0.29) + 0.29}] }
-
-# tap ring on centre lines x1 y1 x2 y2: diffusion, contacts, li, m1
-proc ring {type x1 y1 x2 y2} {
-    if {$type eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
-    foreach layer [list $d li] {
-        hwire $layer [expr {$x1-0.085}] [expr {$x2+0.085}] $y1 0.17
-        hwire $layer [expr {$x1-0.085}] [expr {$x2+0.085}] $y2 0.17
-        vwire $layer $x1 [expr {$y1-0.085}] [expr {$y2+0.085}] 0.17
-        vwire $layer $x2 [expr {$y1-0.085}] [expr {$y2+0.085}] 0.17
-    }
-    hwire $c [expr {$x1+0.3}] [expr {$x2-0.3}] $y1 0.17
-    hwire $c [expr {$x1+0.3}] [expr {$x2-0.3}] $y2 0.17
-    vwire $c $x1 [expr {$y1+0.3}] [expr {$y2-0.3}] 0.17
-    vwire $c $x2 [expr {$y1+0.3}] [expr {$y2-0.3}] 0.17
-    hwire mcon [expr {$x1+0.4}] [expr {$x2-0.4}] $y1 0.17
-    hwire mcon [expr {$x1+0.4}] [expr {$x2-0.4}] $y2 0.17
-    vwire mcon $x1 [expr {$y1+0.4}] [expr {$y2-0.4}] 0.17
-    vwire mcon $x2 [expr {$y1+0.4}] [expr {$y2-0.4}] 0.17
-    hwire m1 [expr {$x1-0.115}] [expr {$x2+0.115}] $y1 0.23
-    hwire m1 [expr {$x1-0.115}] [expr {$x2+0.115}] $y2 0.23
-    vwire m1 $x1 [expr {$y1-0.115}] [expr {$y2+0.115}] 0.23
-    vwire m1 $x2 [expr {$y1-0.115}] [expr {$y2+0.115}] 0.23
-}
 
 # gate pad of finger xf to strip xs, pad top (t) or bottom (b) of a w-wide diffusion at yc
 proc tie {xs xf yc w l side} {
@@ -93,24 +44,14 @@ proc tie {xs xf yc w l side} {
     } else {
         set y2 [expr {$yc - $w/2.0 - 0.16}]; set y1 [expr {$y2 - 0.23}]; set ys [expr {$yc - $w/2.0 + 0.05}]
     }
-    rect m1 [expr {min($xs - 0.115, $xf - $hp)}] $y1 [expr {max($xs + 0.115, $xf + $hp)}] $y2
-    rect m1 [expr {$xs - 0.115}] [expr {min($ys, $y1)}] [expr {$xs + 0.115}] [expr {max($ys, $y2)}]
+    paint_box m1 [expr {min($xs - 0.115, $xf - $hp)}] $y1 [expr {max($xs + 0.115, $xf + $hp)}] $y2
+    paint_box m1 [expr {$xs - 0.115}] [expr {min($ys, $y1)}] [expr {$xs + 0.115}] [expr {max($ys, $y2)}]
 }
 
 # m1 strip k stretched to y
 proc stretch {xs yc w y} {
-    if {$y > $yc} { vwire m1 $xs [expr {$yc + $w/2.0 - 0.05}] $y 0.23 } \
-    else { vwire m1 $xs $y [expr {$yc - $w/2.0 + 0.05}] 0.23 }
-}
-
-proc port_label {name layer x y n} {
-    box values [g [expr {$x-0.05}]]um [g [expr {$y-0.05}]]um [g [expr {$x+0.05}]]um [g [expr {$y+0.05}]]um
-    label $name c $layer
-    port make $n
-}
-proc net_label {name layer x y} {
-    box values [g [expr {$x-0.05}]]um [g [expr {$y-0.05}]]um [g [expr {$x+0.05}]]um [g [expr {$y+0.05}]]um
-    label $name c $layer
+    if {$y > $yc} { vertical m1 $xs [expr {$yc + $w/2.0 - 0.05}] $y 0.23 } \
+    else { vertical m1 $xs $y [expr {$yc - $w/2.0 + 0.05}] 0.23 }
 }
 
 # TRUNKS (m3, vertical)
@@ -133,7 +74,7 @@ set T(rep2) 114.3
 set x1 1.0
 set y1 3.2
 set l1 2.0
-dev XM_IC1 sky130_fd_pr__nfet_01v8 4 $l1 60 [expr {$x1 + [diffw $l1 60]/2.0}] $y1 1 0
+place_device XM_IC1 sky130_fd_pr__nfet_01v8 4 $l1 60 [expr {$x1 + [diffw $l1 60]/2.0}] $y1 1 0
 ring p 0.5 0.6 [expr {$x1 + [diffw $l1 60] + 0.5}] 6.2
 set side1 {S1 S2 S2 S1 S1 S2 S2 S1 S1 S2 S2 S1 R R}
 set units1 [concat $side1 D [lreverse $side1]]
@@ -159,15 +100,15 @@ for {set k 1} {$k < 60} {incr k 2} { stretch [sx $x1 $l1 $k] $y1 4 0.6 }
 stretch [sx $x1 $l1 0] $y1 4 0.6
 stretch [sx $x1 $l1 60] $y1 4 0.6
 # gate strap, dummies tied to their outer strips
-hwire m1 [expr {[fx $x1 $l1 1] - 0.98}] [expr {[fx $x1 $l1 58] + 0.98}] 5.475 0.23
+horizontal m1 [expr {[fx $x1 $l1 1] - 0.98}] [expr {[fx $x1 $l1 58] + 0.98}] 5.475 0.23
 tie [sx $x1 $l1 0] [fx $x1 $l1 0] $y1 4 $l1 t
 tie [sx $x1 $l1 60] [fx $x1 $l1 59] $y1 4 $l1 t
 # tracks; REP stretched to its second trunk
 set hi1(REP) [expr {$T(rep2) + 0.25}]
 set lo1(REP) [expr {$T(rep1) - 0.25 < $lo1(REP) ? $T(rep1) - 0.25 : $lo1(REP)}]
-hwire m2 $lo1(OUTP) $hi1(OUTP) $trk1(OUTP) 0.4
-hwire m2 $lo1(OUTN) $hi1(OUTN) $trk1(OUTN) 0.4
-hwire m2 $lo1(REP) $hi1(REP) $trk1(REP) 0.3
+horizontal m2 $lo1(OUTP) $hi1(OUTP) $trk1(OUTP) 0.4
+horizontal m2 $lo1(OUTN) $hi1(OUTN) $trk1(OUTN) 0.4
+horizontal m2 $lo1(REP) $hi1(REP) $trk1(REP) 0.3
 # IC1 out: stack on the strap at a finger centre
 set T(ic1) [fx $x1 $l1 17]
 stack12 $T(ic1) 5.475
@@ -181,8 +122,8 @@ set l3 1.0
 set y3 8.15
 set x3L 34.21
 set x3R [expr {$x3L + [diffw $l3 40] + 0.7}]
-dev XM_IBL sky130_fd_pr__nfet_01v8 2 $l3 40 [expr {$x3L + [diffw $l3 40]/2.0}] $y3 0 1
-dev XM_IBR sky130_fd_pr__nfet_01v8 2 $l3 40 [expr {$x3R + [diffw $l3 40]/2.0}] $y3 0 1
+place_device XM_IBL sky130_fd_pr__nfet_01v8 2 $l3 40 [expr {$x3L + [diffw $l3 40]/2.0}] $y3 0 1
+place_device XM_IBR sky130_fd_pr__nfet_01v8 2 $l3 40 [expr {$x3R + [diffw $l3 40]/2.0}] $y3 0 1
 set x3E [expr {$x3R + [diffw $l3 40]}]
 ring p [expr {$x3L - 0.5}] 6.2 [expr {$x3E + 0.5}] 12.75
 array set net3 {T TAIL B2 VG R RX B1 CT B0 IB}
@@ -209,7 +150,7 @@ foreach d $drains3 {
     if {$n eq "IB"} { stretch $xs $y3 2 [expr {$y3 - 1.39}] }
 }
 # sources on an m2 track to the ring
-hwire m2 [expr {$x3L - 0.5}] [expr {$x3E + 0.5}] $y3 0.3
+horizontal m2 [expr {$x3L - 0.5}] [expr {$x3E + 0.5}] $y3 0.3
 via1 [expr {$x3L - 0.5}] $y3
 via1 [expr {$x3E + 0.5}] $y3
 foreach k [concat 0 [lsort -integer [list 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31 33 35 37 39]]] {
@@ -219,11 +160,11 @@ foreach k {1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31 33 35 37 39 40} {
     via1 [sx $x3R $l3 $k] $y3
 }
 # gate strap, dummies tied to their outer strips
-hwire m1 [expr {[fx $x3L $l3 1] - 0.48}] [expr {[fx $x3R $l3 38] + 0.48}] [expr {$y3 - 1.275}] 0.23
+horizontal m1 [expr {[fx $x3L $l3 1] - 0.48}] [expr {[fx $x3R $l3 38] + 0.48}] [expr {$y3 - 1.275}] 0.23
 tie [sx $x3L $l3 0] [fx $x3L $l3 0] $y3 2 $l3 b
 tie [sx $x3R $l3 40] [fx $x3R $l3 39] $y3 2 $l3 b
-foreach n {IB CT RX VG} { hwire m2 [sx $x3L $l3 0] [sx $x3R $l3 40] $trk3($n) 0.3 }
-hwire m2 [sx $x3L $l3 0] [sx $x3R $l3 40] $trk3(TAIL) 0.4
+foreach n {IB CT RX VG} { horizontal m2 [sx $x3L $l3 0] [sx $x3R $l3 40] $trk3($n) 0.3 }
+horizontal m2 [sx $x3L $l3 0] [sx $x3R $l3 40] $trk3(TAIL) 0.4
 
 # XCT, GATE HOLD OF IC2
 # 35 x 35 um MIM over the mirrors' left ends (m1/m2 only below), mirrored so that
@@ -250,8 +191,8 @@ set l2 0.5
 set y2 15.85
 set x2L 38.0
 set x2R [expr {$x2L + [diffw $l2 34] + 0.7}]
-dev XM_IC2L sky130_fd_pr__nfet_01v8 5 $l2 34 [expr {$x2L + [diffw $l2 34]/2.0}] $y2 1 0
-dev XM_IC2R sky130_fd_pr__nfet_01v8 5 $l2 31 [expr {$x2R + [diffw $l2 31]/2.0}] $y2 1 0
+place_device XM_IC2L sky130_fd_pr__nfet_01v8 5 $l2 34 [expr {$x2L + [diffw $l2 34]/2.0}] $y2 1 0
+place_device XM_IC2R sky130_fd_pr__nfet_01v8 5 $l2 31 [expr {$x2R + [diffw $l2 31]/2.0}] $y2 1 0
 set x2E [expr {$x2R + [diffw $l2 31]}]
 ring p 37.5 12.75 [expr {$x2E + 0.5}] 19.35
 # left: dummy, 15 tail pairs, diode pair, diode single
@@ -270,15 +211,15 @@ for {set k 1} {$k <= 29} {incr k 2} {
     via1 [sx $x2R $l2 $k] [expr {$y2 + 0.25}]
 }
 set ys2 [expr {$y2 + 2.775}]
-hwire m1 [expr {[fx $x2L $l2 1] - 0.23}] [expr {[fx $x2R $l2 29] + 0.23}] $ys2 0.23
+horizontal m1 [expr {[fx $x2L $l2 1] - 0.23}] [expr {[fx $x2R $l2 29] + 0.23}] $ys2 0.23
 tie [sx $x2L $l2 0] [fx $x2L $l2 0] $y2 5 $l2 t
 tie [sx $x2R $l2 31] [fx $x2R $l2 30] $y2 5 $l2 t
-hwire m2 [sx $x2L $l2 2] [expr {$T(tail) + 0.5}] $y2 1.0
+horizontal m2 [sx $x2L $l2 2] [expr {$T(tail) + 0.5}] $y2 1.0
 # IC2 from the strap to the hold capacitor's top plate
 set xi2 [fx $x2L $l2 1]
 stack12 $xi2 $ys2
 via3 $xi2 $ys2
-rect m4 36.0 [expr {$ys2 - 0.4}] [expr {$xi2 + 0.25}] [expr {$ys2 + 0.4}]
+paint_box m4 36.0 [expr {$ys2 - 0.4}] [expr {$xi2 + 0.25}] [expr {$ys2 + 0.4}]
 
 # DEEP N-WELL GROUP
 # Pair, loads, replica, XMXC and XMF, each in its own p-well island (body to its
@@ -287,11 +228,11 @@ set gx 91.8
 set gy 13.4
 set dw 27.35
 set dh 15.5
-rect dnwell $gx $gy [expr {$gx + $dw}] [expr {$gy + $dh}]
-rect nwell [expr {$gx - 0.4}] [expr {$gy - 0.4}] [expr {$gx + $dw + 0.4}] [expr {$gy + $dh + 0.4}]
+paint_box dnwell $gx $gy [expr {$gx + $dw}] [expr {$gy + $dh}]
+paint_box nwell [expr {$gx - 0.4}] [expr {$gy - 0.4}] [expr {$gx + $dw + 0.4}] [expr {$gy + $dh + 0.4}]
 ring n [expr {$gx + 0.3}] [expr {$gy + 0.3}] [expr {$gx + $dw - 0.3}] [expr {$gy + $dh - 0.3}]
 proc well {x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     erase nwell
     ring p [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
 }
@@ -306,7 +247,7 @@ set pxc [expr {$gx + 6.78}]
 set pyc [expr {$gy + 4.58}]
 set lp 0.25
 set px0 [expr {$pxc - [diffw $lp 18]/2.0}]
-dev XM_PAIR sky130_fd_pr__nfet_01v8_lvt 3 $lp 18 $pxc $pyc 1 1
+place_device XM_PAIR sky130_fd_pr__nfet_01v8_lvt 3 $lp 18 $pxc $pyc 1 1
 # finger: device (A = XM1, INP, drain OUTN; B = XM2, INN, drain OUTP; X dummy)
 set pf {X A A A A B B B B B B B B A A A A X}
 set ptr(OUTN) [expr {$pyc + 1.0}]
@@ -329,10 +270,10 @@ for {set j 1} {$j < 17} {incr j} {
     set d [lindex $pf $j]
     set xf [fx $px0 $lp $j]
     if {$j % 2} {
-        vwire m1 $xf [expr {$pyc + 1.66}] [expr {$gtr($d,t) + 0.16}] 0.26
+        vertical m1 $xf [expr {$pyc + 1.66}] [expr {$gtr($d,t) + 0.16}] 0.26
         via1 $xf $gtr($d,t)
     } else {
-        vwire m1 $xf [expr {$gtr($d,b) - 0.16}] [expr {$pyc - 1.66}] 0.26
+        vertical m1 $xf [expr {$gtr($d,b) - 0.16}] [expr {$pyc - 1.66}] 0.26
         via1 $xf $gtr($d,b)
     }
 }
@@ -343,16 +284,16 @@ set pr [expr {$pxc + 5.5}]
 set xinp [expr {$pxc - 5.25}]
 set xinn [expr {$pxc + 5.25}]
 foreach s {t b} {
-    hwire m2 [expr {$xinp - 0.19}] [expr {[fx $px0 $lp 16] + 0.16}] $gtr(A,$s) 0.3
-    hwire m2 [fx $px0 $lp 1] [expr {$xinn + 0.19}] $gtr(B,$s) 0.3
+    horizontal m2 [expr {$xinp - 0.19}] [expr {[fx $px0 $lp 16] + 0.16}] $gtr(A,$s) 0.3
+    horizontal m2 [fx $px0 $lp 1] [expr {$xinn + 0.19}] $gtr(B,$s) 0.3
     via2 $xinp $gtr(A,$s)
     via2 $xinn $gtr(B,$s)
 }
-vwire m3 $xinp $gtr(A,b) $gtr(A,t) 0.4
-vwire m3 $xinn $gtr(B,b) $gtr(B,t) 0.4
-hwire m2 [sx $px0 $lp 2] [sx $px0 $lp 16] $ptr(OUTN) 0.4
-hwire m2 [sx $px0 $lp 6] [sx $px0 $lp 12] $ptr(OUTP) 0.4
-hwire m2 $pl $pr $ptr(TAIL) 0.6
+vertical m3 $xinp $gtr(A,b) $gtr(A,t) 0.4
+vertical m3 $xinn $gtr(B,b) $gtr(B,t) 0.4
+horizontal m2 [sx $px0 $lp 2] [sx $px0 $lp 16] $ptr(OUTN) 0.4
+horizontal m2 [sx $px0 $lp 6] [sx $px0 $lp 12] $ptr(OUTP) 0.4
+horizontal m2 $pl $pr $ptr(TAIL) 0.6
 via1 $pl $ptr(TAIL)
 via1 $pr $ptr(TAIL)
 
@@ -369,7 +310,7 @@ set lvdd [expr {$ly + 0.6}]
 proc loadhalf {name xc nf y} {
     global lw lp lsrc lvdd
     set x0 [expr {$xc - [diffw $lp $nf]/2.0}]
-    dev $name sky130_fd_pr__nfet_01v8_lvt $lw $lp $nf $xc $y 1 1
+    place_device $name sky130_fd_pr__nfet_01v8_lvt $lw $lp $nf $xc $y 1 1
     for {set k 0} {$k <= $nf} {incr k} {
         via1 [sx $x0 $lp $k] [expr {$k % 2 ? $lvdd : $lsrc}]
     }
@@ -401,14 +342,14 @@ foreach h {A1 B1 B2 A2} {
     via1 [expr {$lx($h) - 1.995}] $lsrc
     via1 [expr {$lx($h) + 1.995}] $lsrc
 }
-hwire m2 [expr {$lx(A1) - 1.995}] [expr {$T(outp) + 0.19}] $lsrc 0.3
-hwire m2 [expr {$lx(B1) - 1.995}] [expr {$lx(B2) + 1.995}] $lsrc 0.3
-hwire m2 [expr {$lx(A2) - 1.995}] [expr {$lx(A2) + 1.995}] $lsrc 0.3
-hwire m2 [expr {$T(rep2) - 0.19}] [expr {$lrp + 1.725}] $lsrc 0.3
+horizontal m2 [expr {$lx(A1) - 1.995}] [expr {$T(outp) + 0.19}] $lsrc 0.3
+horizontal m2 [expr {$lx(B1) - 1.995}] [expr {$lx(B2) + 1.995}] $lsrc 0.3
+horizontal m2 [expr {$lx(A2) - 1.995}] [expr {$lx(A2) + 1.995}] $lsrc 0.3
+horizontal m2 [expr {$T(rep2) - 0.19}] [expr {$lrp + 1.725}] $lsrc 0.3
 via1 [expr {$lrp - 1.725}] $lsrc
 via1 [expr {$lrp + 1.725}] $lsrc
 # drains to the deep n-well ring (VDD)
-hwire m2 [expr {$gx + 0.3}] [expr {$gx + $dw - 0.3}] $lvdd 0.3
+horizontal m2 [expr {$gx + 0.3}] [expr {$gx + $dw - 0.3}] $lvdd 0.3
 via1 [expr {$gx + 0.3}] $lvdd
 via1 [expr {$gx + $dw - 0.3}] $lvdd
 
@@ -418,7 +359,7 @@ set cxc [expr {$gx + 21.135}]
 set cyc [expr {$gy + 4.13}]
 well [expr {$cxc - 1.975}] [expr {$gy + 1.03}] [expr {$cxc + 1.975}] [expr {$gy + 7.23}]
 set cx0 [expr {$cxc - [diffw $lp 4]/2.0}]
-dev XMXC sky130_fd_pr__nfet_01v8_lvt 4 $lp 4 $cxc $cyc 1 1
+place_device XMXC sky130_fd_pr__nfet_01v8_lvt 4 $lp 4 $cxc $cyc 1 1
 set crx [expr {$cyc - 0.8}]
 set crep [expr {$cyc + 0.8}]
 for {set k 0} {$k <= 4} {incr k} { via1 [sx $cx0 $lp $k] [expr {$k % 2 ? $crep : $crx}] }
@@ -429,10 +370,10 @@ for {set j 0} {$j < 4} {incr j} {
         tie [sx $cx0 $lp [expr {$j + 1}]] [fx $cx0 $lp $j] $cyc 4 $lp b
     }
 }
-hwire m2 [expr {$cxc - 1.725}] [expr {$cxc + 1.725}] $crx 0.3
+horizontal m2 [expr {$cxc - 1.725}] [expr {$cxc + 1.725}] $crx 0.3
 via1 [expr {$cxc - 1.725}] $crx
 via1 [expr {$cxc + 1.725}] $crx
-hwire m2 [sx $cx0 $lp 1] [expr {$T(rep2) + 0.19}] $crep 0.3
+horizontal m2 [sx $cx0 $lp 1] [expr {$T(rep2) + 0.19}] $crep 0.3
 
 # XMF, CMFB FOLLOWER
 # four 6/0.5 fingers, own p-well at VG; gate strap on top (Y), sources down to the well ring
@@ -441,17 +382,17 @@ set fyc [expr {$gy + 4.88}]
 set lf 0.5
 well [expr {$gx + 13.37}] [expr {$gy + 1.03}] [expr {$gx + 18.32}] [expr {$gy + 9.03}]
 set fx0 [expr {$fxc - [diffw $lf 4]/2.0}]
-dev XMF sky130_fd_pr__nfet_01v8_lvt 6 $lf 4 $fxc $fyc 1 0
+place_device XMF sky130_fd_pr__nfet_01v8_lvt 6 $lf 4 $fxc $fyc 1 0
 foreach k {0 2 4} { stretch [sx $fx0 $lf $k] $fyc 6 [expr {$gy + 1.28}] }
 set fvdd [expr {$fyc + 1.5}]
 foreach k {1 3} { via1 [sx $fx0 $lf $k] $fvdd }
-hwire m2 [sx $fx0 $lf 1] [expr {$gx + $dw - 0.3}] $fvdd 0.3
+horizontal m2 [sx $fx0 $lf 1] [expr {$gx + $dw - 0.3}] $fvdd 0.3
 via1 [expr {$gx + $dw - 0.3}] $fvdd
 set fys [expr {$fyc + 3.275}]
-hwire m1 [expr {[fx $fx0 $lf 0] - 0.23}] [expr {[fx $fx0 $lf 3] + 0.23}] $fys 0.23
+horizontal m1 [expr {[fx $fx0 $lf 0] - 0.23}] [expr {[fx $fx0 $lf 3] + 0.23}] $fys 0.23
 set yline 21.8
 via1 [fx $fx0 $lf 0] $fys h
-vwire m2 [fx $fx0 $lf 0] $fys $yline 0.32
+vertical m2 [fx $fx0 $lf 0] $fys $yline 0.32
 
 # XMP1/XMP2, PMOS SOURCES
 # 4/0.25 fingers in two-finger units A B B A A B B A A B (A = XMP1 at OUTP), dummies
@@ -460,9 +401,9 @@ set mxc 101.0
 set myc 31.5
 set lm 0.25
 set mx0 [expr {$mxc - [diffw $lm 22]/2.0}]
-rect nwell 94.0 28.5 108.0 34.85
+paint_box nwell 94.0 28.5 108.0 34.85
 ring n [expr {$mx0 - 0.5}] [expr {$gy + $dh - 0.3}] [expr {$mx0 + [diffw $lm 22] + 0.5}] 34.5
-dev XM_P sky130_fd_pr__pfet_01v8 4 $lm 22 $mxc $myc 1 1
+place_device XM_P sky130_fd_pr__pfet_01v8 4 $lm 22 $mxc $myc 1 1
 set units4 {A B B A A B B A A B}
 set mtr(OUTP) [expr {$myc + 1.2}]
 set mtr(VDD)  $myc
@@ -477,19 +418,19 @@ for {set k 0} {$k <= 22} {incr k} {
     }
 }
 # gate straps at VG: odd fingers on top, even below
-hwire m1 [expr {[fx $mx0 $lm 1] - 0.145}] [expr {$T(vg) + 0.16}] [expr {$myc + 2.275}] 0.23
-hwire m1 [expr {[fx $mx0 $lm 2] - 0.145}] [expr {[fx $mx0 $lm 20] + 0.145}] [expr {$myc - 2.275}] 0.23
+horizontal m1 [expr {[fx $mx0 $lm 1] - 0.145}] [expr {$T(vg) + 0.16}] [expr {$myc + 2.275}] 0.23
+horizontal m1 [expr {[fx $mx0 $lm 2] - 0.145}] [expr {[fx $mx0 $lm 20] + 0.145}] [expr {$myc - 2.275}] 0.23
 tie [sx $mx0 $lm 0] [fx $mx0 $lm 0] $myc 4 $lm b
 tie [sx $mx0 $lm 22] [fx $mx0 $lm 21] $myc 4 $lm t
-hwire m2 [sx $mx0 $lm 2] 110.19 $mtr(OUTP) 0.4
-hwire m2 [sx $mx0 $lm 4] [sx $mx0 $lm 20] $mtr(OUTN) 0.4
-hwire m2 [expr {$mx0 - 0.5}] [expr {$mx0 + [diffw $lm 22] + 0.5}] $mtr(VDD) 0.3
+horizontal m2 [sx $mx0 $lm 2] 110.19 $mtr(OUTP) 0.4
+horizontal m2 [sx $mx0 $lm 4] [sx $mx0 $lm 20] $mtr(OUTN) 0.4
+horizontal m2 [expr {$mx0 - 0.5}] [expr {$mx0 + [diffw $lm 22] + 0.5}] $mtr(VDD) 0.3
 via1 [expr {$mx0 - 0.5}] $mtr(VDD)
 via1 [expr {$mx0 + [diffw $lm 22] + 0.5}] $mtr(VDD)
 stack12 $T(vg) [expr {$myc + 2.275}]
 stack12 [fx $mx0 $lm 20] [expr {$myc - 2.275}]
 # second load half (XML1_1) up to the OUTP track
-vwire m3 110.0 $lsrc $mtr(OUTP) 0.4
+vertical m3 110.0 $lsrc $mtr(OUTP) 0.4
 via2 110.0 $lsrc
 via2 110.0 $mtr(OUTP)
 
@@ -500,11 +441,11 @@ set l4 1.0
 set gxc 84.0
 set gyc 22.75
 set g0 [expr {$gxc - [diffw $l4 4]/2.0}]
-dev XM_CS sky130_fd_pr__nfet_01v8 2 $l4 4 $gxc $gyc 1 0
+place_device XM_CS sky130_fd_pr__nfet_01v8 2 $l4 4 $gxc $gyc 1 0
 set gdl [expr {$g0 - 0.7 - [diffw $l4 1]/2.0}]
 set gdr [expr {$g0 + [diffw $l4 4] + 0.7 + [diffw $l4 1]/2.0}]
-dev XM_CSDL sky130_fd_pr__nfet_01v8 2 $l4 1 $gdl $gyc 1 0
-dev XM_CSDR sky130_fd_pr__nfet_01v8 2 $l4 1 $gdr $gyc 1 0
+place_device XM_CSDL sky130_fd_pr__nfet_01v8 2 $l4 1 $gdl $gyc 1 0
+place_device XM_CSDR sky130_fd_pr__nfet_01v8 2 $l4 1 $gdr $gyc 1 0
 ring p [expr {$gdl - 1.29}] 19.35 [expr {$gdr + 1.29}] [expr {$gyc + 2.6}]
 foreach xd [list $gdl $gdr] {
     set d0 [expr {$xd - [diffw $l4 1]/2.0}]
@@ -519,9 +460,9 @@ foreach k {0 1 2 3 4} n {Y CT CX CT Y} {
     stretch [sx $g0 $l4 $k] $gyc 2 [expr {$gtr($n) - 0.16}]
     via1 [sx $g0 $l4 $k] $gtr($n)
 }
-hwire m2 [sx $g0 $l4 1] [expr {$T(ct) + 0.19}] $gtr(CT) 0.3
-hwire m2 74.31 90.69 $gtr(Y) 0.3
-hwire m2 75.21 [sx $g0 $l4 2] $gtr(CX) 0.3
+horizontal m2 [sx $g0 $l4 1] [expr {$T(ct) + 0.19}] $gtr(CT) 0.3
+horizontal m2 74.31 90.69 $gtr(Y) 0.3
+horizontal m2 75.21 [sx $g0 $l4 2] $gtr(CX) 0.3
 # gates: C1 OUTP, C2 OUTN from below on m3; C3, C4 REP on an m2 strap above
 set gp [expr {$gyc + 1.275}]
 stack12 [fx $g0 $l4 1] $gp
@@ -529,14 +470,14 @@ stack12 [fx $g0 $l4 2] $gp
 set grep [expr {$gyc + 2.0}]
 foreach j {0 3} {
     via1 [fx $g0 $l4 $j] $gp h
-    vwire m2 [fx $g0 $l4 $j] $gp $grep 0.32
+    vertical m2 [fx $g0 $l4 $j] $gp $grep 0.32
 }
-hwire m2 [expr {$T(rep1) - 0.19}] [expr {[fx $g0 $l4 3] + 0.16}] $grep 0.3
+horizontal m2 [expr {$T(rep1) - 0.19}] [expr {[fx $g0 $l4 3] + 0.16}] $grep 0.3
 # Y on to the follower's gate
 via2 90.5 $gtr(Y)
-vwire m3 90.5 $gtr(Y) $yline 0.4
+vertical m3 90.5 $gtr(Y) $yline 0.4
 via2 90.5 $yline
-hwire m2 90.31 [expr {[fx $fx0 $lf 0] + 0.16}] $yline 0.3
+horizontal m2 90.31 [expr {[fx $fx0 $lf 0] + 0.16}] $yline 0.3
 
 # XMCP1/XMCP2, CMFB MIRROR
 # lvt 8/4 fingers P2 P1 P1 P2 (P1 the diode at CX), Y at both ends; no dummies
@@ -544,27 +485,27 @@ set pxc2 64.225
 set pyc2 24.6
 set l5 4.0
 set p0 [expr {$pxc2 - [diffw $l5 4]/2.0}]
-rect nwell 54.6 19.6 73.85 29.95
+paint_box nwell 54.6 19.6 73.85 29.95
 ring n 55.0 20.0 73.45 29.6
-dev XMCP sky130_fd_pr__pfet_01v8_lvt 8 $l5 4 $pxc2 $pyc2 1 0
+place_device XMCP sky130_fd_pr__pfet_01v8_lvt 8 $l5 4 $pxc2 $pyc2 1 0
 foreach k {1 3} { stretch [sx $p0 $l5 $k] $pyc2 8 20.0 }
 foreach k {0 4} { via1 [sx $p0 $l5 $k] $pyc2 }
-hwire m2 [sx $p0 $l5 0] 74.69 $pyc2 0.3
+horizontal m2 [sx $p0 $l5 0] 74.69 $pyc2 0.3
 stretch [sx $p0 $l5 2] $pyc2 8 [expr {$pyc2 + 4.39}]
 set pys [expr {$pyc2 + 4.275}]
-hwire m1 [expr {[fx $p0 $l5 0] - 1.98}] [expr {[fx $p0 $l5 3] + 1.98}] $pys 0.23
+horizontal m1 [expr {[fx $p0 $l5 0] - 1.98}] [expr {[fx $p0 $l5 3] + 1.98}] $pys 0.23
 # CX down to the sense pair, Y down to it and up to XMCC
 via1 72.3 $pys h
-hwire m2 72.14 75.59 $pys 0.38
+horizontal m2 72.14 75.59 $pys 0.38
 via2 75.4 $pys
-vwire m3 75.4 $gtr(CX) $pys 0.4
+vertical m3 75.4 $gtr(CX) $pys 0.4
 via2 75.4 $gtr(CX)
 via2 74.5 $gtr(Y)
 via2 74.5 $pyc2
-vwire m3 74.5 $gtr(Y) 27.0 0.4
+vertical m3 74.5 $gtr(Y) 27.0 0.4
 via3 74.5 27.0
 # VDD across to the PMOS sources
-hwire m2 72.5 [expr {$mx0 - 0.5}] 29.6 0.3
+horizontal m2 72.5 [expr {$mx0 - 0.5}] 29.6 0.3
 via1 73.0 29.6 h
 via1 [expr {$mx0 - 0.5}] 29.6
 
@@ -582,19 +523,19 @@ sideways
 select clear
 stack12 57.9 29.6 h
 stack12 57.9 20.0 h
-rect m4 70.3 26.75 74.75 27.25
+paint_box m4 70.3 26.75 74.75 27.25
 
 # TRUNKS
-vwire m3 $T(rep1) $trk1(REP) $grep 0.4
-vwire m3 $T(op1) $trk1(OUTP) $gp 0.4
-vwire m3 $T(on1) $trk1(OUTN) $gp 0.4
-vwire m3 $T(ct) $trk3(CT) $gtr(CT) 0.4
-vwire m3 $T(tail) $trk3(TAIL) $y2 0.4
-vwire m3 $T(outp) $trk1(OUTP) $mtr(OUTP) 0.4
-vwire m3 $T(outn) $trk1(OUTN) $mtr(OUTN) 0.4
-vwire m3 $T(vg) $trk3(VG) [expr {$myc + 2.275}] 0.4
-vwire m3 $T(rx) $trk3(RX) $crx 0.4
-vwire m3 $T(rep2) $trk1(REP) $lsrc 0.4
+vertical m3 $T(rep1) $trk1(REP) $grep 0.4
+vertical m3 $T(op1) $trk1(OUTP) $gp 0.4
+vertical m3 $T(on1) $trk1(OUTN) $gp 0.4
+vertical m3 $T(ct) $trk3(CT) $gtr(CT) 0.4
+vertical m3 $T(tail) $trk3(TAIL) $y2 0.4
+vertical m3 $T(outp) $trk1(OUTP) $mtr(OUTP) 0.4
+vertical m3 $T(outn) $trk1(OUTN) $mtr(OUTN) 0.4
+vertical m3 $T(vg) $trk3(VG) [expr {$myc + 2.275}] 0.4
+vertical m3 $T(rx) $trk3(RX) $crx 0.4
+vertical m3 $T(rep2) $trk1(REP) $lsrc 0.4
 foreach {t y} [list rep1 $trk1(REP) op1 $trk1(OUTP) on1 $trk1(OUTN) rep1 $grep \
         ct $trk3(CT) ct $gtr(CT) tail $trk3(TAIL) tail $y2 \
         outp $trk1(OUTP) outp $ptr(OUTP) outp $lsrc outp $mtr(OUTP) \
@@ -604,8 +545,8 @@ foreach {t y} [list rep1 $trk1(REP) op1 $trk1(OUTP) on1 $trk1(OUTN) rep1 $grep \
 }
 stack12 $T(vg) [expr {$gy + 1.28}]
 # tail: the IC2 mirror's track, jogged up into the pair
-vwire m2 $T(tail) $y2 $ptr(TAIL) 1.0
-hwire m2 $T(tail) $pl $ptr(TAIL) 0.6
+vertical m2 $T(tail) $y2 $ptr(TAIL) 1.0
+horizontal m2 $T(tail) $pl $ptr(TAIL) 0.6
 
 # PORTS
 port_label VDD m1 [expr {$gx + 0.3}] [expr {$gy + 8.0}] 1

@@ -161,7 +161,7 @@ why.
 | spice/ | one subcircuit a file; ormtia_afe.spice wires them |
 | benches/ | ngspice decks, one a bench; measure.py (eye, THD, gain-law and noise-share figures) and model_check.py (the model's fit and comparison) |
 | model/ | the chain's Verilog-A model and its drop-in subcircuit |
-| layout/ | one Magic script a drawn cell (vga_stage, gain_ctrl) |
+| layout/ | one Magic script a drawn cell (vga_stage, gain_ctrl) and the drawing helpers they share (draw.tcl) |
 | rtl/, tb/ | the test sequencer, its d_cosim wrapper, its self-checking bench and its reset test |
 | flow/ | the sequencer's OpenROAD set-up and the scripts that read its reports |
 | signoff/ | the configurations (the chain, and each drawn cell), the locked limits and the pending list |
