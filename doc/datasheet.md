@@ -330,9 +330,11 @@ of b970453), with the core extracted, held every row.
 ## Mismatch over 30 samples
 
 CI runs the eye and test-mode rows over 10 mismatch samples at tt for its time, and the other
-mismatch rows over 30. `make mismatch` runs all of them over 30 samples. The typ, gainlaw,
-vga_stage_op and ac_max benches were run so on 2026-12-23 at commit 4b868dd, and testmode at
-commit fb162aa (its top code 40), both with the core extracted:
+mismatch rows over 30. `make mismatch` runs all of them over 30 samples, with the core
+extracted. Its run on 2026-12-24 at commit 37020fa gives the test-mode, gain-law, ac_max and
+load-current figures below. In that run 7 of the 30 typ samples timed out in ngspice, because
+the run shared the cores with a CI run at low priority, so the eye rows are those of its run
+on 2026-12-23 at commit 4b868dd:
 
 | row | 30 samples | limit | outside |
 |---|---|---|---|
@@ -341,11 +343,11 @@ commit fb162aa (its top code 40), both with the core extracted:
 | test_mode_error_mismatch | 0.10 to 0.73 dB | <= 1 dB | 0 |
 | gain_law_range_mismatch | 44.4 to 47.4 dB | >= 30 dB | 0 |
 | transimpedance_max_mismatch | 77.1 to 80.3 dBohm | >= 66 dBohm | 0 |
-| bandwidth_max_mismatch | 542 to 636 MHz | >= 250 MHz | 0 |
+| bandwidth_max_mismatch | 542 to 635 MHz | >= 250 MHz | 0 |
 | load_current_code0_mismatch | -8.0 to +8.1 % | +/-5 % | 10 |
 | load_current_code63_mismatch | -14.2 to +29.5 % | +/-5 % | 21 |
 
-With the top code at 44, the same testmode run read one sample of 30 at 1.04 dB.
+With the top code at 44, the run at 4b868dd read one sample of 30 at 1.04 dB.
 
 ## Devices split into fingers
 
