@@ -453,11 +453,9 @@ def code_range(text):
     return lo, hi
 
 
-def add_bit_timing(command, eye_start=False):
+def add_bit_timing(command):
     command.add_argument("--bit-period", type=float, default=2.5e-9)
     command.add_argument("--first", type=float, default=10e-9)
-    if eye_start:
-        command.add_argument("--start", type=float, default=400e-9)
 
 
 def main(argv=None):
@@ -476,12 +474,14 @@ def main(argv=None):
     thd.set_defaults(run=command_thd)
     eyes = commands.add_parser("eye")
     eyes.add_argument("--data")
-    add_bit_timing(eyes, eye_start=True)
+    add_bit_timing(eyes)
+    eyes.add_argument("--start", type=float, default=400e-9)
     eyes.set_defaults(run=command_eye)
     summary = commands.add_parser("summary")
     summary.add_argument("--folder", required=True)
     summary.add_argument("--svg")
-    add_bit_timing(summary, eye_start=True)
+    add_bit_timing(summary)
+    summary.add_argument("--start", type=float, default=400e-9)
     summary.set_defaults(run=command_summary)
     codestep = commands.add_parser("codestep")
     add_bit_timing(codestep)
