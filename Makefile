@@ -95,22 +95,23 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # ENGINEERS' TARGETS
-typ:
+# Each runs one simulation at CORNER, the drawn core extracted, no mismatch samples
+typ: layout
 	@mkdir -p build
-	$(SIM) typ --corner $(CORNER) --out build/typ > build/typ_$(CORNER).log
+	$(SIM) typ --corner $(CORNER) --samples 0 --out build/typ > build/typ_$(CORNER).log
 	@$(PYTHON) benches/measure.py summary --folder build/typ/spec/typ/$(CORNER) \
 	  --svg build/typ_eye_$(CORNER).svg
 	@echo "whole bench output: build/typ_$(CORNER).log; run folder build/typ/spec/typ/$(CORNER)"
 
-gainlaw:
+gainlaw: layout
 	@$(PYTHON) benches/measure.py codes '$(CODES)' > /dev/null
-	$(SIM) gainlaw --corner $(CORNER) > /dev/null
+	$(SIM) gainlaw --corner $(CORNER) --samples 0 > /dev/null
 	$(PYTHON) benches/measure.py gainlaw --codes '$(CODES)' \
 	  --data $(RUNS).sim.gainlaw/spec/gainlaw/$(CORNER)/gainlaw.txt --csv build/gainlaw_$(CORNER).csv
 	@echo "gain against code: build/gainlaw_$(CORNER).csv"
 
-testmode: cosim
-	$(SIM) testmode --corner $(CORNER)
+testmode: cosim layout
+	$(SIM) testmode --corner $(CORNER) --samples 0
 
 # VERILOG-A MODEL, for benches that load it (model/ormtia_afe.spice)
 model: $(MODEL_OSDI)

@@ -171,14 +171,21 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
-def eye(t, v, bits, bit_period, t_first, t_start, max_lag=8, phases=50, t_stop=None):
-    """Eye of a waveform carrying bits[k] from t_first + k * bit_period.
+def stream(periods, run_bits=0):
+    """Bits of the photocurrent stimulus: PRBS7 for the given periods, or with run_bits > 0
+    one PRBS7 period, a run of ones, a period, a run of zeros and a period."""
+    if run_bits <= 0:
+        return prbs7(127) * periods
+    period = prbs7(127)
+    return period + [1] * run_bits + period + [0] * run_bits + period
+
+
+def eye_samples(t, v, bits, bit_period, t_first, t_start, max_lag=8, phases=50, t_stop=None):
+    """Samples of a waveform carrying bits[k] from t_first + k * bit_period.
 
     The delay d from a bit's start to its sample runs over 0 .. max_lag + 1 bit
-    periods in steps of bit_period / phases; at each delay the samples after
-    t_start must put every one above every zero. Returns height (V, negative
-    when closed), width (s, the open span of delays around the best one), the
-    best delay in whole bits and the best delay's phase within its bit (s).
+    periods in steps of bit_period / phases. Returns the delays (s), and at each
+    delay the lowest one and the highest zero sampled after t_start (V).
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -194,12 +201,28 @@ def eye(t, v, bits, bit_period, t_first, t_start, max_lag=8, phases=50, t_stop=N
     sent = bits[index % bits.size]
     if sent.min() == sent.max():
         raise MeasureError("the bits are all equal")
-    step = bit_period / phases
-    delays = np.arange((max_lag + 1) * phases) * step
-    openings = np.empty(delays.size)
+    delays = np.arange((max_lag + 1) * phases) * (bit_period / phases)
+    ones = np.empty(delays.size)
+    zeros = np.empty(delays.size)
     for number, delay in enumerate(delays):
         samples = np.interp(t_first + index * bit_period + delay, t, v)
-        openings[number] = samples[sent == 1].min() - samples[sent == 0].max()
+        ones[number] = samples[sent == 1].min()
+        zeros[number] = samples[sent == 0].max()
+    return delays, ones, zeros
+
+
+def eye(t, v, bits, bit_period, t_first, t_start, max_lag=8, phases=50, t_stop=None):
+    """Eye of a waveform carrying bits[k] from t_first + k * bit_period.
+
+    At each delay the samples after t_start must put every one above every zero.
+    Returns height (V, negative when closed), width (s, the open span of delays
+    around the best one), the best delay in whole bits and the best delay's phase
+    within its bit (s).
+    """
+    delays, ones, zeros = eye_samples(t, v, bits, bit_period, t_first, t_start, max_lag, phases,
+                                      t_stop)
+    step = bit_period / phases
+    openings = ones - zeros
     best = int(np.argmax(openings))
     width = 0
     if openings[best] > 0:
@@ -217,6 +240,15 @@ def eye(t, v, bits, bit_period, t_first, t_start, max_lag=8, phases=50, t_stop=N
             width += openings[high] / (openings[high] - openings[high + 1])
         width = min(width, phases)
     return openings[best], width * step, best // phases, (best % phases) * step
+
+
+def eye_about_zero(t, v, bits, bit_period, t_first, t_start, max_lag=8, phases=50, t_stop=None):
+    """Opening that a slicer at 0 V sees, at its best delay: 2 min(min(ones), -max(zeros)) (V).
+
+    An eye that is open but shifted off zero by its half-height or more reads zero or negative.
+    """
+    _, ones, zeros = eye_samples(t, v, bits, bit_period, t_first, t_start, max_lag, phases, t_stop)
+    return float(np.max(2 * np.minimum(ones, -zeros)))
 
 
 # CODE STEPS
@@ -290,12 +322,14 @@ def command_thd(args):
 def command_eye(args):
     table = read_columns(args.data or os.path.join(run_dir(), "eye.txt"), 2)
     t, v = table[:, 0], table[:, 1]
-    bits = prbs7(127)
+    bits = stream(1, args.runs)
     height, width, lag, phase = eye(t, v, bits, args.bit_period, args.first, args.start)
     window = t >= args.start
     print(f"eye_height_mv = {1e3 * height:.3f}")
     print(f"eye_width_ps = {1e12 * width:.1f}")
     print(f"eye_lag_bits = {lag}")
+    zero = eye_about_zero(t, v, bits, args.bit_period, args.first, args.start)
+    print(f"eye_zero_mv = {1e3 * zero:.3f}")
     print(f"swing_mv = {1e3 * (v[window].max() - v[window].min()):.3f}")
     print(f"offset_mv = {1e3 * np.mean(v[window]):.3f}")
 
@@ -384,6 +418,8 @@ def command_summary(args):
     print(f"AGC code          {code}")
     print(f"eye height        {1e3 * height:.1f} mV")
     print(f"eye width         {1e12 * width:.0f} ps of {1e12 * args.bit_period:.0f}")
+    zero = eye_about_zero(t, v, prbs7(127), args.bit_period, args.first, args.start)
+    print(f"eye about zero    {1e3 * zero:.1f} mV")
     print(f"output swing      {1e3 * (v[window].max() - v[window].min()):.1f} mV p-p")
     print(f"output offset     {1e3 * np.mean(v[window]):.1f} mV")
     if args.svg:
@@ -408,7 +444,7 @@ def command_codestep(args):
 
 def command_pwl(args):
     """PWL photocurrent of args.periods PRBS7 periods, starting at the mean."""
-    bits = prbs7(127) * args.periods
+    bits = stream(args.periods, args.runs)
     high, low = args.mean + args.peak / 2, args.mean - args.peak / 2
     edge = args.edge
     points = [(0.0, args.mean)]
@@ -421,9 +457,11 @@ def command_pwl(args):
             points.append((start + edge / 2, target))
             level = target
     points.append((args.first + len(bits) * args.bit_period, level))
-    print(f"* Generated by: python3 benches/measure.py pwl (PRBS7 from bit time {args.first:g} s, "
+    runs = f", runs of {args.runs} ones and {args.runs} zeros between periods" if args.runs > 0 else ""
+    print(f"* Generated by: python3 benches/measure.py pwl{' --runs %d' % args.runs if args.runs > 0 else ''} "
+          f"(PRBS7 from bit time {args.first:g} s, "
           f"{args.bit_period:g} s a bit, {args.mean:g} A mean, {args.peak:g} A peak-to-peak, "
-          f"{args.edge:g} s edges); do not edit.")
+          f"{args.edge:g} s edges{runs}); do not edit.")
     print(f"Ipd 0 pd dc {args.mean:.6e} ac 1 pwl(")
     for time, value in points:
         print(f"+ {time:.6e} {value:.6e}")
@@ -476,6 +514,7 @@ def main(argv=None):
     eyes.add_argument("--data")
     add_bit_timing(eyes)
     eyes.add_argument("--start", type=float, default=400e-9)
+    eyes.add_argument("--runs", type=int, default=0)
     eyes.set_defaults(run=command_eye)
     summary = commands.add_parser("summary")
     summary.add_argument("--folder", required=True)
@@ -494,6 +533,7 @@ def main(argv=None):
     pwl.add_argument("--mean", type=float, default=50e-6)
     pwl.add_argument("--peak", type=float, default=80e-6)
     pwl.add_argument("--edge", type=float, default=100e-12)
+    pwl.add_argument("--runs", type=int, default=0)
     pwl.set_defaults(run=command_pwl)
     noise = commands.add_parser("noise")
     noise.add_argument("--data")

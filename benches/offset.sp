@@ -1,6 +1,7 @@
 ormtia output offset, untrimmed
-* Code 63, dark, DC_EN = 0 (the offset loop off). OUTP - OUTN at the end of a
-* 300 ns transient; signoff runs it over mismatch samples.
+* Code 63, dark, DC_EN = 0: the mean-current loop is off, so the tia's trip-point mismatch
+* against its replica stays in; the VGA offset loop runs, and the operating point holds it
+* settled. OUTP - OUTN at the end of a 300 ns transient; signoff runs it over mismatch samples.
 .param code=63 test_en=0 dc_en=0
 .include ../spice/ormtia_afe.spice
 .include chain.inc

@@ -1,8 +1,10 @@
 vga_stage operating point: tail headroom, load current and PMOS source budget
-* stage 1 (inputs at 1.1 V) -> stage 2 -> outbuf with 200 fF loads, vga_offset around the stages
+* tia and tia_ref (dark) -> stage 1 -> stage 2 -> outbuf with 200 fF loads, vga_offset around the
+* stages: each input sits where the chain puts it at this corner
 * IC1/IC2 from the gain law: Ictrl = (code - 31.5) IREF/10, IC1,2 = 22u -/+ Ictrl + Ictrl^2/80u
 * IB 10 uA into each block; each block fed from its own supply source to read its current
-* figures: tail Vds - Vdsat in mV at codes 0, 32, 63 (both stages); each load's current
+* figures: tail Vds - Vdsat in mV at codes 0, 32, 63 (both stages), the same of the CMFB tail
+* (XMB1, worst stage), and the follower tail's Vds; each load's current
 * against 10 (IC1 + 4 uA) in % (worst of the four loads) at codes 0, 6, 12 and 58-63; the
 * mean of each stage's two loads against the same (load_cm_err, worst stage), which the
 * CMFB sets and an offset does not move; the PMOS source current at code 0 in % of its
@@ -12,6 +14,8 @@ vga_stage operating point: tail headroom, load current and PMOS source budget
 .include ../spice/vga_stage.spice
 .include ../spice/outbuf.spice
 .include ../spice/vga_offset.spice
+.include ../spice/tia.spice
+.include ../spice/tia_ref.spice
 .include twins.inc
 .param code = 63
 .param ictrl = {(code - 31.5)*1u}
@@ -21,7 +25,10 @@ VDD vdd 0 {vdd}
 VD1 vdd vd1 0
 VD2 vdd vd2 0
 VD3 vdd vd3 0
-VIN in 0 1.1
+VDT vdd vdt 0
+XTIA vdt 0 tin inn tvb tia
+XREF vdt 0 tvb inp tia_ref
+CPD tin 0 0.6p
 I11 vdd ic1a {ic1v}
 I21 vdd ic2a {ic2v}
 I12 vdd ic1b {ic1v}
@@ -30,7 +37,7 @@ IB1 vdd ib1 10u
 IB2 vdd ib2 10u
 IB3 vdd ib3 10u
 IB4 vdd ib4 10u
-XS1 vd1 0 in in o1p o1n ic1a ic2a ib1 vga_stage
+XS1 vd1 0 inp inn o1p o1n ic1a ic2a ib1 vga_stage
 XS2 vd2 0 o1p o1n o2p o2n ic1b ic2b ib2 vga_stage
 XB vd3 0 o2p o2n bp bn ib3 outbuf
 XO vdd 0 o2p o2n o1p o1n ib4 vga_offset
@@ -65,6 +72,12 @@ ET2D d2 0 xs2.tail 0 1
 XTT1 d1 g1 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XTT2 d2 g2 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* CMFB TAIL TWINS, for Vdsat (one 2/1 finger of XMB1, at its Vgs and Vds)
+EB1D b1d 0 xs1.ct 0 1
+EB2D b2d 0 xs2.ct 0 1
+XTB1 b1d ib1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB2 b2d ib2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .control
 foreach c 0 32 63
   alterparam code = $c
@@ -74,7 +87,17 @@ foreach c 0 32 63
   let h2 = 1000*(v(xs2.tail) - @m.xtt2.msky130_fd_pr__nfet_01v8[vdsat])
   let id1 = 1000*i(VD1)
   let id2 = 1000*i(VD2)
+  let b1 = 1000*(v(xs1.ct) - @m.xtb1.msky130_fd_pr__nfet_01v8[vdsat])
+  let b2 = 1000*(v(xs2.ct) - @m.xtb2.msky130_fd_pr__nfet_01v8[vdsat])
+  let bw = b1
+  if b2 < b1
+    let bw = b2
+  end
+  let fv = 1000*v(bp)
   echo "tail1_margin_mv_code$c = $&h1"
+  echo "cmfb_tail_margin_mv_code$c = $&bw"
+  echo "follower_tail_vds_mv_code$c = $&fv"
+  echo "stage1_in_cm_v_code$c = $&v(inp)"
   echo "tail2_margin_mv_code$c = $&h2"
   echo "out1_cm_v_code$c = $&v(o1p)"
   echo "out2_cm_v_code$c = $&v(o2p)"

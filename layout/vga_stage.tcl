@@ -55,9 +55,9 @@ proc stretch {xs yc w y} {
 }
 
 # TRUNKS (m3, vertical)
-set T(rep1) 81.4
-set T(op1)  83.355
-set T(on1)  84.645
+set T(rep1) 79.065
+set T(op1)  81.355
+set T(on1)  83.645
 set T(ct)   87.0
 set T(tail) 91.3
 set T(outp) 97.0
@@ -435,23 +435,25 @@ via2 110.0 $lsrc
 via2 110.0 $mtr(OUTP)
 
 # XMC1-XMC4, CMFB SENSE
-# common centroid C3 C1 C2 C4 on one 2/1 diffusion (C1, C2 share CX; C3, C4 sit at
-# the Y ends), dummy fingers either side; gates on top, drains down to m2 tracks
-set l4 1.0
-set gxc 84.0
+# common centroid C3 C1 C2 C4 on one 2/2 diffusion (C1, C2 share CX; C3, C4 sit at
+# the Y ends), a 2/1 dummy on its own diffusion either side; gates on top, drains down to
+# m2 tracks
+set l4 2.0
+set ld 1.0
+set gxc 82.5
 set gyc 22.75
 set g0 [expr {$gxc - [diffw $l4 4]/2.0}]
-place_device XM_CS sky130_fd_pr__nfet_01v8 2 $l4 4 $gxc $gyc 1 0
-set gdl [expr {$g0 - 0.7 - [diffw $l4 1]/2.0}]
-set gdr [expr {$g0 + [diffw $l4 4] + 0.7 + [diffw $l4 1]/2.0}]
-place_device XM_CSDL sky130_fd_pr__nfet_01v8 2 $l4 1 $gdl $gyc 1 0
-place_device XM_CSDR sky130_fd_pr__nfet_01v8 2 $l4 1 $gdr $gyc 1 0
-ring p [expr {$gdl - 1.29}] 19.35 [expr {$gdr + 1.29}] [expr {$gyc + 2.6}]
+place_device XM_CS sky130_fd_pr__nfet_01v8_lvt 2 $l4 4 $gxc $gyc 1 0
+set gdl [expr {$g0 - 0.5 - [diffw $ld 1]/2.0}]
+set gdr [expr {$g0 + [diffw $l4 4] + 0.5 + [diffw $ld 1]/2.0}]
+place_device XM_CSDL sky130_fd_pr__nfet_01v8_lvt 2 $ld 1 $gdl $gyc 1 0
+place_device XM_CSDR sky130_fd_pr__nfet_01v8_lvt 2 $ld 1 $gdr $gyc 1 0
+ring p [expr {$gdl - [diffw $ld 1]/2.0 - 0.5}] 19.35 [expr {$gdr + [diffw $ld 1]/2.0 + 0.5}] [expr {$gyc + 2.6}]
 foreach xd [list $gdl $gdr] {
-    set d0 [expr {$xd - [diffw $l4 1]/2.0}]
-    stretch [sx $d0 $l4 0] $gyc 2 19.35
-    stretch [sx $d0 $l4 1] $gyc 2 19.35
-    tie [sx $d0 $l4 0] [fx $d0 $l4 0] $gyc 2 $l4 t
+    set d0 [expr {$xd - [diffw $ld 1]/2.0}]
+    stretch [sx $d0 $ld 0] $gyc 2 19.35
+    stretch [sx $d0 $ld 1] $gyc 2 19.35
+    tie [sx $d0 $ld 0] [fx $d0 $ld 0] $gyc 2 $ld t
 }
 set gtr(CT) [expr {$gyc - 1.6}]
 set gtr(Y)  [expr {$gyc - 2.2}]

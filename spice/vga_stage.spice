@@ -60,20 +60,23 @@ XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=5 ad=1.74 as=1.74 pd=13.7
 * Replica extra: eight fingers, 16 uA, so each load carries 10 IC1 + 40 uA; 2 um fingers
 * as in the bias diode, which share its corner Vth (a W=4 device read 8 % high at ff_cold)
 XMXR RX IB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ad=2.61 as=2.61 pd=20.6 ps=20.6
-* Drop: diode from REP, 16 uA, own p-well (body to RX);
-* holds RX near the bias diode's 0.7 V, not REP's 1.2 V (XMXR read +5 % at 1.2 V)
+* Drop: diode from REP, 16 uA, own p-well (body to RX); holds RX at 0.24-0.70 V over codes
+* and corners (0.24-0.40 V at ss_cold), a Vgs under REP: XMXR read +5 % with its drain at 1.2 V
 XMXC REP REP RX RX sky130_fd_pr__nfet_01v8_lvt W=16 L=0.25 nf=4 ad=2.9 as=2.9 pd=21.5 ps=21.5
 * Tail extra: 40 fingers, 80 uA, 40 uA a side; code-0 pair at 69 uA, law +/-11.5 dB a stage
 XMXT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=1 nf=40 ad=11.9 as=11.9 pd=94 ps=94
 
 * CMFB AMPLIFIER, 10 uA from IB, then a follower of 40 uA to VG
-* Amplifier tail: 10 uA keeps gm low for a small compensation capacitor
+* Amplifier tail: 10 uA keeps gm low for a small compensation capacitor; Vds - Vdsat >= 120 mV
+* at ss_cold, code 0, where CT sits lowest (0.20 V)
 XMB1 CT IB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7
-* Sense pair: 2/1, small gates on the outputs; L 1 for gain
-XMC1 CX OUTP CT VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2 CX OUTN CT VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC3 Y REP CT VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC4 Y REP CT VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Sense pair: lvt 2/2, small gates on the outputs. lvt lifts CT a threshold higher than the
+* regular 2/1 did, which left the tail 43 mV over Vdsat at ss_cold; L 2 for output resistance,
+* since C1, C2 drain at CX and C3, C4 at Y, up to 0.3 V higher
+XMC1 CX OUTP CT VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2 CX OUTN CT VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC3 Y REP CT VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC4 Y REP CT VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Mirror: lvt 16/4; L 4 for output resistance: at L 1 the 0.1 V Vds gap to Y at ss_cold
 * left 2 mV of offset, -3.5 % of load current
 XMCP1 CX CX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
@@ -81,8 +84,9 @@ XMCP2 Y CX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=3.48 as=3.48 pd=
 * Compensation: MIM 12 x 12 um, 0.30 pF (0.33 cap high, 0.26 cap low), Y to VDD, dominant pole
 XMCC Y VDD sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 * Follower: shifts Y down to VG; 40 uA lifts its pole above the loop's crossover; W 24 and
-* its own p-well (body to VG) drop only ~0.55 V, so Y rests at CX (W 4, body to VSS: 0.8 V,
-* Y 0.22 V above CX, 4 mV of offset, -7 % of load current)
+* its own p-well (body to VG) drop only ~0.55 V, so Y rests within 20 mV of CX at code 63 (tt),
+* and 120-300 mV above it at code 0 over the corners, where VG sits highest (W 4, body to
+* VSS: 0.8 V, Y 0.22 V above CX at code 63, 4 mV of offset, -7 % of load current)
 XMF VDD Y VG VG sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=4 ad=4.35 as=4.35 pd=31.5 ps=31.5
 XMB2 VG IB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=20 ad=6.09 as=6.09 pd=48.1 ps=48.1
 

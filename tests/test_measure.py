@@ -151,6 +151,43 @@ def test_inverted_output_is_a_closed_eye():
     assert height < 0 and width == 0
 
 
+def test_eye_about_zero_of_a_centred_eye():
+    t, v, bits = prbs_wave(0.2, 1)
+    assert measure.eye_about_zero(t, v, bits, 2.5e-9, 10e-9, 100e-9) == pytest.approx(0.2, rel=0.02)
+    t, v, bits = prbs_wave(0.4, 1)
+    assert measure.eye_about_zero(t, v, bits, 2.5e-9, 10e-9, 100e-9) == pytest.approx(0.4, rel=0.02)
+
+
+@pytest.mark.parametrize("offset", [0.03, -0.03])
+def test_eye_about_zero_loses_twice_the_offset(offset):
+    # +30 mV leaves the zeros 70 mV from the slicer, -30 mV the ones: 140 mV either way
+    t, v, bits = prbs_wave(0.2, 1)
+    height = measure.eye(t, v + offset, bits, 2.5e-9, 10e-9, 100e-9)[0]
+    zero = measure.eye_about_zero(t, v + offset, bits, 2.5e-9, 10e-9, 100e-9)
+    assert height == pytest.approx(0.2, rel=0.02)
+    assert zero == pytest.approx(0.14, abs=0.004)
+
+
+@pytest.mark.parametrize("offset", [0.15, -0.15])
+def test_eye_off_zero_is_closed_to_the_slicer(offset):
+    t, v, bits = prbs_wave(0.2, 1)
+    assert measure.eye_about_zero(t, v + offset, bits, 2.5e-9, 10e-9, 100e-9) == pytest.approx(-0.1, abs=0.004)
+
+
+def test_eye_command_prints_the_opening_about_zero(tmp_path, capsys):
+    t, v, _ = prbs_wave(0.2, 1)
+    np.savetxt(tmp_path / "eye.txt", np.column_stack([t, v - 0.03]))
+    assert measure.main(["eye", "--data", str(tmp_path / "eye.txt"), "--start", "100e-9"]) == 0
+    out = capsys.readouterr().out
+    assert "eye_height_mv = 200" in out
+    value = float(out.split("eye_zero_mv = ")[1].split()[0])
+    assert value == pytest.approx(140, abs=4)
+
+
+def test_eye_command_without_its_data_fails(tmp_path):
+    assert measure.main(["eye", "--data", str(tmp_path / "none.txt")]) == 1
+
+
 # TYPICAL RUN SUMMARY
 
 def write_typ_run(folder, lag_bits):
