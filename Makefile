@@ -160,8 +160,21 @@ build/agc/%/agc.txt: build/agc/fit/%.log $(MODEL_OSDI) benches/agc.sp benches/ag
 	@mv $@.part $@
 
 # WHAT CI RUNS
+# The drawn cells' configurations run on one core each beside the chain's, which takes every
+# core; their output follows the chain's.
+CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 test: lint unit cosim layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/ci; status=0; \
+	  for config in $(CELL_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config -j 1 > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status; } & \
+	  done; \
+	  signoff run $(CONFIG) || status=1; wait; \
+	  for config in $(CELL_CONFIGS); do \
+	    name=$$(basename $$config .toml); cat build/ci/$$name.log; \
+	    test "$$(cat build/ci/$$name.status 2>/dev/null)" = 0 || status=1; \
+	  done; \
 	  echo "Pending (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; exit $$status
 
 # DOCUMENTS: the tables from the last signoff run of every configuration

@@ -30,13 +30,13 @@ Vden dend 0 {vdd}
 
 .control
 save v(outp) v(outn)
-tran 10p 962n 0 20p
+tran 100p 962n 0 100p
 let vdiff = v(outp) - v(outn)
 wrdata codestep_1.txt vdiff
 alterparam code_b = 17
 reset
 save v(outp) v(outn)
-tran 10p 962n 0 20p
+tran 100p 962n 0 100p
 let vdiff = v(outp) - v(outn)
 wrdata codestep_30.txt vdiff
 .endc

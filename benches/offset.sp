@@ -9,7 +9,7 @@ ormtia output offset, untrimmed
 Ipd 0 pd dc 0
 
 .control
-tran 0.1n 300n
+tran 1n 300n
 let vdiff = v(outp) - v(outn)
 meas tran vos avg vdiff from=250n to=300n
 let vos_mv = 1e3 * vos

@@ -13,7 +13,7 @@ Ipd 0 pd dc 0 ac 1
 * test codes, as the sequencer holds them
 compose codes values 8 20 32 40
 option reltol=1e-5
-tran 0.2n 8.3u
+tran 2n 8.3u
 let vdiff = v(outp) - v(outn)
 let vread = vector(13)
 let k = 1

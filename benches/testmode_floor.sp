@@ -11,7 +11,7 @@ Ipd 0 pd dc 0 ac 1
 .control
 option reltol=1e-5
 alter vsel_ten dc = 1
-tran 0.2n 8.3u
+tran 2n 8.3u
 let vdiff = v(outp) - v(outn)
 let vread = vector(13)
 let k = 1

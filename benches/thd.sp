@@ -10,7 +10,7 @@ Ipd 0 pd sin(50u 50u 50meg 0 0 0)
 
 .control
 option reltol=1e-5
-tran 20p 400n 0 20p
+tran 100p 400n 0 100p
 let vdiff = v(outp) - v(outn)
 wrdata thd.txt vdiff
 let vmean = mean(vdiff)

@@ -2,7 +2,7 @@ ormtia typical run: PRBS7 eye
 * 400 Mb/s PRBS7 photocurrent, 50 uA mean, 80 uA peak-to-peak, 100 ps edges,
 * DC_EN = 1. The operating point holds the mean, so the offset loop starts
 * settled. The code is the one an AGC would settle to: the 1 MHz
-* transimpedance nearest to 200 mV peak-to-peak for 80 uA. measure.py eye
+* transimpedance nearest to 200 mV peak-to-peak for 80 uA (agc_code.inc). measure.py eye
 * folds OUTP - OUTN after 400 ns. load_min_pct is the smallest current of any VGA
 * load over the same window, in % of its own mean there (a load near cut-off loses the
 * eye); load_min_start_pct covers the whole record, with the first bits after the quiet
@@ -31,27 +31,10 @@ XT21 d21 s21 load_twin
 XT22 d22 s22 load_twin
 
 .control
-let best = 0
-let best_error = 1e9
-let code = 20
-while code < 64
-  alterparam code = $&code
-  reset
-  ac lin 1 1e6 1e6
-  let swing = 80u * abs(v(outp) - v(outn))
-  let error = abs(swing - 0.2)
-  if error < best_error
-    let const.best = code
-    let const.best_error = error
-  end
-  destroy all
-  let code = code + 1
-end
-echo "agc_code = $&best"
-alterparam code = $&best
-reset
+.include agc_code.inc
+
 save v(outp) v(outn) i(V11) i(V12) i(V21) i(V22)
-tran 10p 962n 0 20p
+tran 100p 962n 0 100p
 let vdiff = v(outp) - v(outn)
 wrdata eye.txt vdiff
 let l11 = i(V11)

@@ -26,7 +26,7 @@ ISN 0 o1n pulse(0 4u 20n 1n 1n 1 2)
 foreach c 0 32 63
   alterparam code = $c
   reset
-  tran 0.05n 1200n
+  tran 0.5n 1200n
   let vc = (v(o1p) + v(o1n))/2
   meas tran v0 find vc at=19n
   meas tran vend find vc at=1190n
