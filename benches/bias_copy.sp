@@ -1,7 +1,8 @@
 bias copy accuracy
 * IREF: 10 uA sunk by the chip reference; every output held at 0.45 V, then at 0.9 V
 * figures: each output's current in uA at both voltages, the worst copy error against
-* IREF in percent, and the bias block's whole supply current in uA (with every output at 0.9 V)
+* IREF in percent, the bias block's whole supply current in uA (with every output at 0.9 V), and
+* the voltage IREF sits at, the headroom left to the chip's reference sink
 .include ../spice/bias.spice
 
 VDD vdd 0 {vdd}
@@ -44,5 +45,7 @@ echo "copy_err_max_pct = $&worst"
 echo "idd_ua = $&idd"
 let viref = v(vdd) - v(iref)
 echo "vdd_minus_iref = $&viref"
+let iref_v = v(iref)
+echo "iref_v = $&iref_v"
 .endc
 .end
