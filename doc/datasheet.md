@@ -38,11 +38,25 @@ from a `signoff sim ac_max --schematic` run at tt on the same tree.
 |---|---|
 | supply | 1.71 to 1.89 V |
 | temperature | -40 to 85 C |
-| reference current IREF | 10 uA sunk by the chip's reference |
+| reference current IREF | 10 uA sunk by the chip's reference; the pin sits 0.75 V above VSS at tt and 0.49 V at ss_cold (`signoff sim bias_copy`, commit 86dabc9; every corner in the iref_pin_voltage row), which is the headroom the reference sink must work in |
 | photodiode | 0.5 pF with 50 ohm in series, 0.1 pF of pad and ESD |
 | mean photocurrent | 5 to 250 uA cancelled by the mean-current loop (DC_EN = 1) |
 | load | 200 fF from each output to VSS |
+| output common mode | 0.19 V (ss_cold, code 0) to 0.64 V (ff_cold, code 63); it rises with code (table below) |
 | corners | tt (1.8 V, 27 C); ss_hot (1.71 V, 85 C, R and C high); ss_hot_rlow (1.71 V, 85 C, R low, C high); ss_cold (1.71 V, -40 C, R and C high); ff_cold (1.89 V, -40 C, R high, C low) |
+
+The output common mode (OUTP and OUTN at rest) follows the VGA loads' gate-source voltage,
+so it is lowest at code 0, where the loads carry most current. From `signoff sim
+vga_stage_op` at the five corners on commit 3507b93 (the stages' inputs from the tia and its
+replica, dark), in V:
+
+| corner | code 0 | code 32 | code 63 |
+|---|---|---|---|
+| tt | 0.39 | 0.48 | 0.56 |
+| ss_hot | 0.26 | 0.37 | 0.46 |
+| ss_hot_rlow | 0.26 | 0.37 | 0.46 |
+| ss_cold | 0.19 | 0.28 | 0.35 |
+| ff_cold | 0.50 | 0.58 | 0.64 |
 
 ## Characteristics
 
@@ -243,6 +257,10 @@ read 1.71 dB at the top code, then 44 (scratch run of the testmode bench with AG
 (`signoff sim` of testmode, 2026-12-23), where stage 2 compresses the step a little. At
 code 44 it was 0.48 dB, and one sample of 30 read 1.04 dB, so the top code is 40 (failure
 notes, test mode over mismatch).
+
+TEST held high after DONE keeps CODE at the last test code (40) and DC_EN low, with the test
+current off, until TEST falls; CODE then returns to AGC_CODE and DC_EN rises, and the
+mean-current loop starts again from its reset state (dcoc_start_up).
 
 ## Verilog-A model
 
