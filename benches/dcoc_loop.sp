@@ -25,12 +25,12 @@ VDD vdd 0 {vdd}
 
 * each copy has its own tia_ref: a shared REF carried one copy's step into the others
 .subckt chain vdd ref en pdn out sk ipd
-XREF vdd 0 vb ref tia_ref
+XREF vdd 0 vb vc vn ref tia_ref
 CLR ref 0 35f
 CPD pdn 0 0.5p
 RPD pdn ipd 50
 CPAD ipd 0 0.1p
-XTIA vdd 0 ipd out vb tia
+XTIA vdd 0 ipd out vb vc vn tia
 CLO out 0 35f
 * loop-gain probe: 0 V in tran, 1 V AC between tia OUT and dcoc INN
 VINJ inn out dc 0 ac 1

@@ -15,8 +15,8 @@ CPD pdn 0 0.5p
 RPD pdn ipd 50
 CPAD ipd 0 0.1p
 
-XTIA vddt 0 ipd out vb tia
-XREF vddr 0 vb ref tia_ref
+XTIA vddt 0 ipd out vb vc vn tia
+XREF vddr 0 vb vc vn ref tia_ref
 CLO out 0 35f
 CLR ref 0 35f
 CWI ipd 0 10f

@@ -20,8 +20,8 @@ Xdac VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 ictrl ib_dac dac
 Xgc VDD VSS ictrl ic1a ic2a ic1b ic2b ib_gc gain_ctrl
 
 * Input side
-Xtia VDD VSS IPD tia_out tia_vb tia
-Xref VDD VSS tia_vb ref tia_ref
+Xtia VDD VSS IPD tia_out tia_vb tia_vc tia_vn tia
+Xref VDD VSS tia_vb tia_vc tia_vn ref tia_ref
 Xdcoc VDD VSS ref tia_out DC_EN IPD ib_dcoc dcoc
 Xtest VDD VSS TEST_EN IPD ib_test testgen
 

@@ -598,3 +598,50 @@ fit of tt.
   of a few kHz or at a bias, and the `make fingers` run before the fix (at commit 4b868dd)
   met every row. Its run after the fix (at commit 4d6ddb0) met every row with the same
   largest moves.
+
+## tia and tia_ref, supply rejection
+
+The review's S1: 1 V of AC on VDD, 50 uA of mean light, DC_EN = 1, code 63 gave 237 nA of
+input-referred current per mV of supply, flat from 0.1 to 100 MHz (supply_rejection, tt, at
+4712fdb: 236.9, 236.9, 237.8 and 251.3 nA/mV at 0.1, 1, 10 and 100 MHz). Figures marked
+scratch come from decks of the tia and tia_ref alone (1 V of AC on VDD, 0.6 pF at IN, corner
+headers of `signoff sim`), 2026-12-24; "supply gain" is |OUT/VDD| at 1 MHz, and ~0.02 of it
+is the 25 nA/mV row at tt (~0.016 at ss_hot_rlow, where Z is 640 ohm).
+
+- Supply gain of each device (scratch operating point at tt). OUT followed VDD by 0.197:
+  the inverter PMOS's gm (1.43 mS, gate on IN, source on VDD) made 0.153 of it, its gds 0.014,
+  the assist source's gds (0.26 mS) 0.027, against gm + gds ~9.4 mS at OUT. REF follows MID
+  only below its 9 kHz corner (0.017 at 100 kHz), so above it the whole 0.197 is differential.
+- Attempt 1: the inverter PMOS taken out of the tia and tia_ref, the assist source alone
+  (scratch). Supply gain 0.033 at tt, 0.072 at ss_hot_rlow (~40 and ~110 nA/mV); trip point
+  1.057-1.177 V, bandwidth 1.24 GHz at tt. Cause: the assist source's gds against the NMOS's
+  gm (Vov/2VA), and at ss_hot_rlow it has 0.53 V of Vsd against a Vdsat of ~0.39 V.
+- Attempt 2: the same source longer, W/L 400 at L 2, 3 and 4 um (scratch). Supply gain
+  0.018-0.012 at tt but 0.055-0.041 at ss_hot_rlow; its drain capacitance at OUT cut the
+  bandwidth to 0.87 GHz and raised the peaking to 1.05 dB at tt. Cause: the headroom at
+  ss_hot_rlow, not the length.
+- Attempt 3: the assist source cascoded at OUT (1200/1 under 400/0.35-0.5, and 2400/1 under
+  800/0.5, cascode gate swept 1.0-1.1 V below VDD; scratch). 0.015-0.026 at tt and
+  0.089-0.119 at ss_hot_rlow, worse than no cascode. Cause: the two Vdsat (0.27 + 0.32 V at
+  ss_hot_rlow) exceed the 0.52 V between VDD and OUT there.
+- Fix: the gain NMOS under an NMOS cascode, its current from a cascoded PMOS source into the
+  cascode node (D, ~0.6 V, with ~1.1 V above it), and only ~0.1 mA from a long source into OUT.
+  Its first cuts failed as follows.
+- The NMOS cascode's filter capacitor written with gate and drain swapped (gate on VSS): ~50 fF
+  in place of ~18 pF, its bias passed 0.32 of VDD to D at 1 MHz and the supply gain read
+  0.0078 only by cancelling against the sources' (scratch, ss_hot_rlow). Fix: gate on the node.
+- Bias filters of 4 Mohm with the resistor's body on VSS: its ~140 fF to the substrate held VB
+  0.4 % off VDD at 1 MHz, 33 of the 73 uS of ripple current at ss_hot_rlow (scratch, supply
+  gain 0.0135). Fix: the two filters that follow VDD lie over an n-well at VDD (body VDD),
+  supply gain 0.0056 there.
+- Peaking 1.3 dB at tt and 1.85 dB at ss_cold with a 20 um NMOS cascode, the PMOS cascode
+  400/1 and the output source halved (scratch AC with the photodiode). Cause: the cascode's high
+  output resistance took the loop's damping, and the capacitance at D added a pole near 2 GHz.
+  Fix: NMOS cascode 10/0.15, PMOS cascode 200/0.5, and a 40 fF MIM across Rf: 0.27-0.47 dB.
+- The chain settled at code 0 with the mean-current sink full on, IPD at 0.47 V and OUT at
+  0.63 V (supply_rejection, tt: 1.2 mohm of transimpedance); dcoc_loop's copy A at ss_hot
+  started the same way (OUT 0.72 V, 195 uA sunk with 5 uA of light). Cause: with the gain NMOS
+  off, OUT can only source the output source's 0.1 mA above ~0.8 V, and the NMOS cascode
+  conducts backwards below it, so REF - OUT stays positive and the loop sinks more. A PMOS
+  diode from D to OUT (4/0.35) was too weak (115 uA at ss_hot). Fix: a 20/0.35 PMOS from D to
+  OUT with its gate on IN, off in use (Vsg = OUT - IN).
