@@ -6,16 +6,16 @@
 * Junction areas: ad=as=0.29*W*(nf+1)/(2*nf), pd=ps=(nf+1)*(W/nf+0.29)
 .subckt tia_ref VDD VSS VB VC VN REF
 * Replica NMOS: tia's 36/0.5 at 1/4, same finger width
-XMN D MID VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=0.5 nf=4 ad=1.63 as=1.63 pd=12.7 ps=12.7
+XMN D MID VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=4 ad=2.18 as=2.18 pd=16.45 ps=16.45
 * Replica NMOS cascode: tia's 10/0.15 at 1/4
-XMK MID VN D VSS sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMK MID VN D VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
 * Replica main source and its cascode: tia's 400/1 and 200/0.5 at 1/4, on the tia's VB and VC
-XMA XA VB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=10 ad=15.95 as=15.95 pd=113 ps=113
-XMC D VC XA VDD sky130_fd_pr__pfet_01v8_lvt W=50 L=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-* Replica clamp: tia's 20/0.35 at 1/4, gate on MID as the tia's on IN, so its leakage is copied
-XMD MID MID D VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMA XA VB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=130 L=1 nf=13 ad=20.3 as=20.3 pd=144.1 ps=144.1
+XMC D VC XA VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=6 ad=10.15 as=10.15 pd=72.03 ps=72.03
+* Replica clamp: tia's 20/0.35 at 1/4, held off, so its leakage into MID is copied
+XMD MID VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Replica output source: tia's 60/3 at 1/4
-XMO MID VB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMO MID VB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Low-pass: ~1.0 Mohm and 18.4 pF, corner ~9 kHz
 XRLP MID REF VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 * MOS cap: 2400 um2 of gate at REF (1.05-1.18 V): 18.4 pF at tt, 18.2-18.5 pF over the corners;

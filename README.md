@@ -1,7 +1,7 @@
 # ormtia
 
 ormtia is the receive front end of a plastic-optical-fibre transceiver on SKY130 (sky130A,
-1.8 V). A shunt-feedback inverter TIA turns the photodiode current into a voltage, a
+1.8 V). A shunt-feedback cascode TIA turns the photodiode current into a voltage, a
 two-stage dB-linear VGA scales it by a 6-bit gain word, and a source-follower buffer drives
 the next stage. The gain in dB is a straight line in the code, so the chip's AGC loop
 settles at one rate for any received optical power. The law comes from a squarer-based

@@ -1,7 +1,7 @@
 # ormtia datasheet
 
 ormtia is the receive front end of a plastic-optical-fibre transceiver on SKY130 (sky130A).
-The photocurrent enters a shunt-feedback inverter TIA; its output and a filtered replica
+The photocurrent enters a shunt-feedback cascode TIA; its output and a filtered replica
 of its trip point drive a two-stage dB-linear VGA, whose gain follows a 6-bit word through
 a signed current DAC and a squarer-based gain core; two source followers drive the next
 stage. A slow loop cancels the mean photocurrent, a second slow loop nulls the VGA's own

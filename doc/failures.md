@@ -643,5 +643,25 @@ is the 25 nA/mV row at tt (~0.016 at ss_hot_rlow, where Z is 640 ohm).
   started the same way (OUT 0.72 V, 195 uA sunk with 5 uA of light). Cause: with the gain NMOS
   off, OUT can only source the output source's 0.1 mA above ~0.8 V, and the NMOS cascode
   conducts backwards below it, so REF - OUT stays positive and the loop sinks more. A PMOS
-  diode from D to OUT (4/0.35) was too weak (115 uA at ss_hot). Fix: a 20/0.35 PMOS from D to
-  OUT with its gate on IN, off in use (Vsg = OUT - IN).
+  diode from D to OUT (4/0.35) was too weak (115 uA at ss_hot). A 20/0.35 PMOS from D to OUT
+  with its gate on IN, off in use, still left it at ss_hot_rlow: supply_rejection code 0 read
+  4350 nA/mV (IPD 0.82 V, OUT 1.139 V against REF 1.186 V, sink full on) and power_up ended with
+  REF - OUT at 27.8 mV. At 80/0.35 (scratch DC sweep of a sink on IN, ss_hot_rlow) OUT still
+  fell below REF for 150-230 uA of excess sink: the clamp needs D - IN above its threshold,
+  and D is only ~1.5 V there. Fix: D drives a small inverter (trip ~1 V; D is 0.45-0.66 V in
+  use) whose output turns on a 20/0.35 PMOS from VDD into OUT; OUT now rises monotonically with
+  the excess sink to 1 mA at ss_hot_rlow and ff_cold.
+- Noise and matching after the first fix: noise_max_gain 220.6 nA at ss_hot_rlow (was 196),
+  tia_trip_mismatch -6.68 to 7.26 mV (was -6.38 to 6.70, 30 samples at tt), both from the
+  inverter PMOS's 1.4 mS that no longer divides the NMOS's and the source's noise and mismatch.
+  Fix: NMOS, sources and cascodes 4/3 wider at 4/3 of the current (same densities, same trip
+  point): 193.9 nA at ss_hot_rlow, -5.74 to 6.23 mV; the loop's peaking then rose to 0.89 dB
+  (ff_cold), taken back by Cf 40 -> ~85 fF (6.5 x 6.5 um MIM).
+- Overload recovery 4065 ns at ss_hot_rlow (overload, limit 1000 ns). Cause: under 1 mA of
+  light OUT only fell to 0.655 V, D (0.32 V) plus the 12 um NMOS cascode's drop, above the dcoc
+  hold's threshold there, so the hold did not fire. Fix: NMOS cascode 24/0.15, 1.9 ns.
+- Power-up with 4 Mohm bias filters: settle 274 us at tt against 147 us before (power_up),
+  VN still 56 mV and VC 19 mV from their final values at 300 us (ss_hot_rlow). Cause: corners
+  of ~2 kHz (tau ~80 us), and VN's source hung on the filtered VB, so its filter started only
+  after VB's. Fix: VB and VC filters 2 Mohm, VN's source on the unfiltered diode and its filter
+  1 Mohm: 197-213 us.
