@@ -3,11 +3,11 @@ dcoc: mean-current loop with the tia and tia_ref
 * Loads: 35 fF on each OUT and on REF (a tia_ref per copy); IB 10 uA per dcoc; DC_EN through 100 ohm, 2 ns edges
 * Copies: A 5 uA, B 200 uA and G 250 uA mean light (the range's top), +5 % step at 20 us,
 * DC_EN = 1 (settled from the op); C 50 uA and H 250 uA, DC_EN rising at 5 us (start-up);
-* D 50 uA, DC_EN = 0 (sink leak); E dark, DC_EN = 1; F the dcoc alone with ISINK held at 1.2 V
+* D 50 uA, DC_EN = 0 (sink leak); E dark, DC_EN = 1; I 260 uA, DC_EN = 1 (the sink's top); F the dcoc alone with ISINK held at 1.2 V
 * (top of the trip-point window) and INN 0.2 V above INP, so the integrator holds the sink off
 * and only the standing source flows
 * Figures: fu_5u_khz, fu_200u_khz, fu_250u_khz (f_u = 1/(2 pi tau) from the 63 % point of the
-* net current), resid_5u_mv, resid_200u_mv, resid_250u_mv, resid_dark_mv (REF - OUT settled:
+* net current), resid_5u_mv, resid_200u_mv, resid_250u_mv, resid_260u_mv, resid_dark_mv (REF - OUT settled:
 * the loop's input offset), tsettle_us, tsettle_250u_us (C, H: net current within 1 % of its
 * final value), ileak_off_na (net current into ISINK with DC_EN = 0), inet_dark_ua (dark,
 * DC_EN = 1: sink minus standing source, the tia's mismatch), istand_ua (copy F: the standing
@@ -60,6 +60,8 @@ VMSE ipde ske 0
 XE vdd refe enh pde oute ske ipde chain
 VMSG ipdg skg 0
 XG vdd refg enh pdg outg skg ipdg chain
+VMSI ipdi ski 0
+XI vdd refi enh pdi outi ski ipdi chain
 .param stepa=0.25u stepb=10u stepg=12.5u
 IPA 0 pda pwl(0 5u 20u 5u 20.05u {5u+stepa})
 IPB 0 pdb pwl(0 200u 20u 200u 20.05u {200u+stepb})
@@ -68,6 +70,7 @@ IPC 0 pdc dc 50u
 IPH 0 pdh dc 250u
 IPD 0 pdd dc 50u
 IPE 0 pde dc 0
+IPI 0 pdi dc 260u
 
 * standing current alone: the sink driven off
 XF vdd 0 inpf innf enh skf ibf dcoc
@@ -78,7 +81,7 @@ VSKF skf 0 1.2
 
 .control
 option sparse
-save v(refa) v(refb) v(refe) v(refg) v(outa) v(outb) v(outc) v(outd) v(oute) v(outg)
+save v(refa) v(refb) v(refe) v(refg) v(refi) v(outi) v(outa) v(outb) v(outc) v(outd) v(oute) v(outg)
 + i(vmsa) i(vmsb) i(vmsc) i(vmsd) i(vmse) i(vmsg) i(vmsh) i(vskf) v(xe.inn) v(xa.inn) v(xb.inn) v(xg.inn)
 tran 20n 120u
 let isa = i(vmsa)
@@ -98,6 +101,9 @@ meas tran outg0 find v(outg) at=19u
 let resid_5u_mv = (resa - outa0)*1000
 let resid_200u_mv = (resb - outb0)*1000
 let resid_250u_mv = (resg - outg0)*1000
+meas tran resi find v(refi) at=100u
+meas tran outi0 find v(outi) at=100u
+let resid_260u_mv = (resi - outi0)*1000
 let tha = isa0 + 0.632*0.25u
 let thb = isb0 + 0.632*10u
 let thg = isg0 + 0.632*12.5u
@@ -131,6 +137,7 @@ echo "fu_250u_khz = $&fu_250u_khz"
 echo "resid_5u_mv = $&resid_5u_mv"
 echo "resid_200u_mv = $&resid_200u_mv"
 echo "resid_250u_mv = $&resid_250u_mv"
+echo "resid_260u_mv = $&resid_260u_mv"
 echo "tsettle_us = $&tsettle_us"
 echo "tsettle_250u_us = $&tsettle_250u_us"
 echo "ileak_off_na = $&ileak_off_na"

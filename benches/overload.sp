@@ -1,39 +1,126 @@
-ormtia overload recovery at maximum gain
-* Code 63, dark, DC_EN = 1, settled from the op. 1 mA into IPD from 1 us to 1.1 us (1 ns edges).
-* recovery_ns: from the pulse's end until OUTP - OUTN stays within 10 mV (5 % of the AGC's 200 mV
-* target swing) of its mean over 0.5-0.99 us. err_2u_mv, err_5u_mv: OUTP - OUTN less that mean at
-* 2 us and 5 us (the error the mean-current loop is left to remove). dvc_mv: the change of the
-* loop's integrator voltage from before the pulse to 1 us after it. resid_mv: REF - tia OUT before
-* the pulse, the loop's settled input offset (a live loop holds it near 0).
+ormtia overload recovery at maximum gain, five pulses
+* Code 63, dark, DC_EN = 1, settled from the op. Into IPD, 1 ns edges: 150 uA at 2 us, 1 mA at
+* 14 us, 500 uA at 26 us, 300 uA at 38 us (each 100 ns), 300 uA for 1 us at 50 us.
+* 12 us apart: past the hold (1.3-1.6 us) and its forced run (5.5-7 us), with the mean-current
+* loop settled (the 150 uA pulse, the one the loop must work off, comes first).
+* recovery_ns_X: from pulse X's end until OUTP - OUTN stays within 10 mV (5 % of the AGC's 200 mV
+* target swing) of its mean over the 1 us before the pulse; recovery_ns is the 1 mA pulse's.
+* Settled before each pulse: drift_mv_X, OUTP - OUTN over that 1 us less its mean over the 1 us
+* before the first pulse (what the VGA offset loop still carries); armed_X, the hold's ARMED node
+* at the pulse's start (1 = may fire); hold_X, the hold fired in the 2 us after the pulse's start
+* (1) or not (0). dvc_mv_X: the integrator's voltage 3 us after pulse X's end less its value
+* before. resid_mv: REF - tia OUT before the first pulse, the loop's settled input offset.
 .param code=63 test_en=0 dc_en=1
 .include ../spice/ormtia_afe.spice
 .include chain.inc
 .include codes.inc
-Ipd 0 pd dc 0 pwl(0 0 1u 0 1.001u 1m 1.1u 1m 1.101u 0)
+Ipd 0 pd dc 0 pwl(0 0 2u 0 2.001u 150u 2.1u 150u 2.101u 0
++ 14u 0 14.001u 1m 14.1u 1m 14.101u 0
++ 26u 0 26.001u 500u 26.1u 500u 26.101u 0
++ 38u 0 38.001u 300u 38.1u 300u 38.101u 0
++ 50u 0 50.001u 300u 51u 300u 51.001u 0)
 
 .control
 option sparse
-save v(outp) v(outn) v(xafe.tia_out) v(xafe.ref) v(xafe.xdcoc.vc)
-tran 0.2n 6u 0 2n
+save v(outp) v(outn) v(xafe.tia_out) v(xafe.ref) v(xafe.xdcoc.vc) v(xafe.xdcoc.hold) v(xafe.xdcoc.armed)
+tran 1n 60u 0 5n
 let vd = v(outp) - v(outn)
-meas tran v0 avg vd from=0.5u to=0.99u
-let dv = abs(vd - v0)
-meas tran tlast when dv=0.01 fall=last
-let recovery_ns = (tlast - 1.101u)*1e9
-meas tran vd2 find vd at=2u
-meas tran vd5 find vd at=5u
-let err_2u_mv = (vd2 - v0)*1000
-let err_5u_mv = (vd5 - v0)*1000
-meas tran vc0 find v(xafe.xdcoc.vc) at=0.99u
-meas tran vc1 find v(xafe.xdcoc.vc) at=2.1u
-let dvc_mv = (vc1 - vc0)*1000
-meas tran ref0 find v(xafe.ref) at=0.99u
-meas tran out0 find v(xafe.tia_out) at=0.99u
+meas tran vbase avg vd from=1u to=1.99u
+meas tran ref0 find v(xafe.ref) at=1.99u
+meas tran out0 find v(xafe.tia_out) at=1.99u
 let resid_mv = (ref0 - out0)*1000
+* pulse 150u
+meas tran v0_150u avg vd from=1u to=1.99u
+let dv_150u = abs(vd - v0_150u)
+meas tran tl_150u when dv_150u=0.01 fall=last from=2.101u to=13.99u
+let recovery_ns_150u = (tl_150u - 2.101u)*1e9
+let drift_mv_150u = (v0_150u - vbase)*1000
+meas tran a_150u find v(xafe.xdcoc.armed) at=2u
+let armed_150u = a_150u gt 0.9
+meas tran h_150u max v(xafe.xdcoc.hold) from=2u to=4u
+let hold_150u = h_150u gt 0.9
+meas tran vcb_150u find v(xafe.xdcoc.vc) at=1.99u
+meas tran vca_150u find v(xafe.xdcoc.vc) at=5.101u
+let dvc_mv_150u = (vca_150u - vcb_150u)*1000
+* pulse 1000u
+meas tran v0_1000u avg vd from=13u to=13.99u
+let dv_1000u = abs(vd - v0_1000u)
+meas tran tl_1000u when dv_1000u=0.01 fall=last from=14.101u to=25.99u
+let recovery_ns_1000u = (tl_1000u - 14.101u)*1e9
+let drift_mv_1000u = (v0_1000u - vbase)*1000
+meas tran a_1000u find v(xafe.xdcoc.armed) at=14u
+let armed_1000u = a_1000u gt 0.9
+meas tran h_1000u max v(xafe.xdcoc.hold) from=14u to=16u
+let hold_1000u = h_1000u gt 0.9
+meas tran vcb_1000u find v(xafe.xdcoc.vc) at=13.99u
+meas tran vca_1000u find v(xafe.xdcoc.vc) at=17.101u
+let dvc_mv_1000u = (vca_1000u - vcb_1000u)*1000
+* pulse 500u
+meas tran v0_500u avg vd from=25u to=25.99u
+let dv_500u = abs(vd - v0_500u)
+meas tran tl_500u when dv_500u=0.01 fall=last from=26.101u to=37.99u
+let recovery_ns_500u = (tl_500u - 26.101u)*1e9
+let drift_mv_500u = (v0_500u - vbase)*1000
+meas tran a_500u find v(xafe.xdcoc.armed) at=26u
+let armed_500u = a_500u gt 0.9
+meas tran h_500u max v(xafe.xdcoc.hold) from=26u to=28u
+let hold_500u = h_500u gt 0.9
+meas tran vcb_500u find v(xafe.xdcoc.vc) at=25.99u
+meas tran vca_500u find v(xafe.xdcoc.vc) at=29.101u
+let dvc_mv_500u = (vca_500u - vcb_500u)*1000
+* pulse 300u
+meas tran v0_300u avg vd from=37u to=37.99u
+let dv_300u = abs(vd - v0_300u)
+meas tran tl_300u when dv_300u=0.01 fall=last from=38.101u to=49.99u
+let recovery_ns_300u = (tl_300u - 38.101u)*1e9
+let drift_mv_300u = (v0_300u - vbase)*1000
+meas tran a_300u find v(xafe.xdcoc.armed) at=38u
+let armed_300u = a_300u gt 0.9
+meas tran h_300u max v(xafe.xdcoc.hold) from=38u to=40u
+let hold_300u = h_300u gt 0.9
+meas tran vcb_300u find v(xafe.xdcoc.vc) at=37.99u
+meas tran vca_300u find v(xafe.xdcoc.vc) at=41.101u
+let dvc_mv_300u = (vca_300u - vcb_300u)*1000
+* pulse 300u_1us
+meas tran v0_300u_1us avg vd from=49u to=49.99u
+let dv_300u_1us = abs(vd - v0_300u_1us)
+meas tran tl_300u_1us when dv_300u_1us=0.01 fall=last from=51.001u to=59.99u
+let recovery_ns_300u_1us = (tl_300u_1us - 51.001u)*1e9
+let drift_mv_300u_1us = (v0_300u_1us - vbase)*1000
+meas tran a_300u_1us find v(xafe.xdcoc.armed) at=50u
+let armed_300u_1us = a_300u_1us gt 0.9
+meas tran h_300u_1us max v(xafe.xdcoc.hold) from=50u to=52u
+let hold_300u_1us = h_300u_1us gt 0.9
+meas tran vcb_300u_1us find v(xafe.xdcoc.vc) at=49.99u
+meas tran vca_300u_1us find v(xafe.xdcoc.vc) at=54.001u
+let dvc_mv_300u_1us = (vca_300u_1us - vcb_300u_1us)*1000
+let recovery_ns = recovery_ns_1000u
 echo "recovery_ns = $&recovery_ns"
-echo "err_2u_mv = $&err_2u_mv"
-echo "err_5u_mv = $&err_5u_mv"
-echo "dvc_mv = $&dvc_mv"
 echo "resid_mv = $&resid_mv"
+echo "recovery_ns_150u = $&recovery_ns_150u"
+echo "drift_mv_150u = $&drift_mv_150u"
+echo "armed_150u = $&armed_150u"
+echo "hold_150u = $&hold_150u"
+echo "dvc_mv_150u = $&dvc_mv_150u"
+echo "recovery_ns_1000u = $&recovery_ns_1000u"
+echo "drift_mv_1000u = $&drift_mv_1000u"
+echo "armed_1000u = $&armed_1000u"
+echo "hold_1000u = $&hold_1000u"
+echo "dvc_mv_1000u = $&dvc_mv_1000u"
+echo "recovery_ns_500u = $&recovery_ns_500u"
+echo "drift_mv_500u = $&drift_mv_500u"
+echo "armed_500u = $&armed_500u"
+echo "hold_500u = $&hold_500u"
+echo "dvc_mv_500u = $&dvc_mv_500u"
+echo "recovery_ns_300u = $&recovery_ns_300u"
+echo "drift_mv_300u = $&drift_mv_300u"
+echo "armed_300u = $&armed_300u"
+echo "hold_300u = $&hold_300u"
+echo "dvc_mv_300u = $&dvc_mv_300u"
+echo "recovery_ns_300u_1us = $&recovery_ns_300u_1us"
+echo "drift_mv_300u_1us = $&drift_mv_300u_1us"
+echo "armed_300u_1us = $&armed_300u_1us"
+echo "hold_300u_1us = $&hold_300u_1us"
+echo "dvc_mv_300u_1us = $&dvc_mv_300u_1us"
 .endc
 .end

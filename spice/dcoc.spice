@@ -4,7 +4,9 @@
 * VC drives a source-degenerated lvt sink (~2.1 kohm): 0.17 mS at the dark 10 uA, 0.44 mS at 260 uA.
 * The integrator's tail comes from a constant-gm reference, so its gm follows a resistor, and the
 * loop's unity gain stays within 20-100 kHz from 5 to 250 uA. A standing 10 uA source lets the loop
-* correct either way in the dark. An overload (tia OUT below 0.6-0.68 V) holds VC for 0.2-0.5 us.
+* correct either way in the dark. An overload (REF - GN past ~0.2 V, 226-263 uA of light over the
+* corners, above the largest data's ones at 200 uA) holds VC for 1.3-1.6 us, then forces a run of
+* 5.5-7 us before the hold may fire again, so a lasting overload cannot stop acquisition.
 * Ratioed mirrors are equal unit instances: the kit's models give a narrow single finger up to
 * 2.5x the current per um of a multi-finger device of the same finger width.
 * Junction areas: ad=as=0.29*W*(nf+1)/(2*nf), pd=ps=(nf+1)*(W/nf+0.29)
@@ -66,12 +68,12 @@ XMP2B D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd
 XMP2C D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2D D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2E D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Outputs: one unit each, gm 17-22 uS at 0.6-1.1 uA
-XMP1O VC D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Outputs: one unit each, gm 4.1-5.1 uS at 0.6-1.15 uA
+XMP1O VO D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2O D3 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Turn-round: 2/20, Vdsat <= 0.33 V under the dark VC (>= 0.43 V)
 XMN3 D3 D3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN3O VC D3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN3O VO D3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Integrating cap: stacked MIMs, VC to VSS, so VC starts at rest
 * 12.6 pF (11.2 cap low, 14.1 cap high), any bias
 XCI1 VC VSS sky130_fd_pr__cap_mim_m3_1 W=56 L=56 MF=1
@@ -79,22 +81,79 @@ XCI2 VC VSS sky130_fd_pr__cap_mim_m3_2 W=56 L=56 MF=1
 * Reset when DC_EN = 0
 XSW1 VC ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OVERLOAD HOLD
-* Detector: off below GN = 0.59-0.68 V
-XMDI OVERLOAD GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Detector load: ~0.6 uA
-XMDP OVERLOAD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Release: pulled low at once, back up through ~0.13 uA
-* in 0.2-0.5 us, after the pair has recovered
-XMD2 RELEASE OVERLOAD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDR RELEASE PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Equalizers: D1 to D2, both outputs equal, VC held
+* OVERLOAD TRIGGER
+* Trips at REF - GN ~0.2 V (~250 uA of light): REF's follower drops 2.5 uA across RD
+* more than GN's, so the trip follows res_high_po as the tia's Rf does
+* Followers: lvt, matched, 2.5 uA each
+XMCA VDD INP CSA VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XMCB VDD GN CSB VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+* RD: ~80 kohm, the threshold's level shift
+XRD CSA CSX VSS sky130_fd_pr__res_high_po W=0.35 L=67
+* Follower sinks: one unit each
+XMCT1 CSX IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT2 CSB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Comparator: lvt PMOS pair on CSX and CSB, 0.2-0.5 V
+XMCP1 CD CSX CT VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCP2 TRIP CSB CT VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tail: one PB unit, 2.5 uA
+XMCTP CT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Load mirror, 1:1; TRIP rises when GN's follower falls below CSX
+XMCN1 CD CD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCN2 TRIP CD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* TRIPB = not TRIP
+XITP TRIPB TRIP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XITN TRIPB TRIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* FIRE = not TRIPB
+XIFP FIRE TRIPB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIFN FIRE TRIPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* HOLD TIMING
+* Set: SN = not (FIRE and ARMED)
+XSNP1 SN FIRE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNP2 SN ARMED VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNN1 SN FIRE SNX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNN2 SNX ARMED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Latch: HOLD = not (SN and RELEASE), RELEASE = not (RN and HOLD)
+XLAP1 HOLD SN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLAP2 HOLD RELEASE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLAN1 HOLD SN LAX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLAN2 LAX RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLBP1 RELEASE RN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLBP2 RELEASE HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLBN1 RELEASE RN LBX VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLBN2 LBX HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Hold timer: one PB unit, 2.5 uA, into CH from HOLD rising; RN falls at VH ~0.9 V
+XMHS VH PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHR VH RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CH: 4.94 pF tt; 5.54 ss_hot, ss_hot_rlow, ss_cold; 4.37 ff_cold (MIM, any bias)
+XCH1 VH VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
+XCH2 VH VSS sky130_fd_pr__cap_mim_m3_2 W=35 L=35 MF=1
+XRNP RN VH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRNN RN VH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Forced run: four PB units in series, ~0.6 uA, into CL from the hold's end; discharged in the hold
+XMLS1 VL PB LS1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLS2 LS1 PB LS2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLS3 LS2 PB LS3 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLS4 LS3 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLR VL HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CL: 5.23 pF tt; 5.86 ss_hot, ss_hot_rlow, ss_cold; 4.63 ff_cold (MIM, any bias)
+XCL1 VL VSS sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1
+XCL2 VL VSS sky130_fd_pr__cap_mim_m3_2 W=36 L=36 MF=1
+* ARMED: CL past ~0.9 V; L 0.5 on the slow input for less crowbar current
+XALP UNARM VL VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XALN UNARM VL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAAP ARMED UNARM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAAN ARMED UNARM VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* INTEGRATOR HOLD
+* Equalizers: D1 to D2 while HOLD is high, both outputs equal, VC held
+* (the PMOS alone has ~0.1 V of overdrive at ss_cold)
 XMEQ D1 RELEASE D2 VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-* Hold: RELEASE inverted, for the NMOS equalizer
-* (the PMOS one has ~0.1 V of overdrive at ss_cold)
-XIEP HOLD RELEASE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIEN HOLD RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMEQN D1 HOLD D2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+* Output switch: VO off VC while HOLD is high, so the mirrors' ~1 % Vds mismatch
+* (~13 nA, 1 mV a hold) stays off VC; small, for ~0.1 fC of injection
+XTGN VO RELEASE VC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTGP VO HOLD VC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SINK
 * Sink: lvt, Vgs <= 0.73 V at 260 uA, so VC <= 1.32 V; ~1.1 nA off (ss_hot)
