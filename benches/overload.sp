@@ -9,7 +9,10 @@ ormtia overload recovery at maximum gain, five pulses
 * before the first pulse (what the VGA offset loop still carries); armed_X, the hold's ARMED node
 * at the pulse's start (1 = may fire); hold_X, the hold fired in the 2 us after the pulse's start
 * (1) or not (0). dvc_mv_X: the integrator's voltage 3 us after pulse X's end less its value
-* before. resid_mv: REF - tia OUT before the first pulse, the loop's settled input offset.
+* before. hold_us, run_us: the hold and its forced run after the 1 mA pulse (ARMED rising ends
+* the run). resid_mv: REF - tia OUT before the first pulse, the loop's settled input offset.
+* Step: 20 ns at most. At tt (2026-12-24) against 1 ns the figures moved by 5 ns (150 uA, of a
+* 1320 ns margin), 0.7 ns (300 uA for 1 us) and <= 0.01 ns (the others); 5 ns gave the same.
 .param code=63 test_en=0 dc_en=1
 .include ../spice/ormtia_afe.spice
 .include chain.inc
@@ -23,7 +26,7 @@ Ipd 0 pd dc 0 pwl(0 0 2u 0 2.001u 150u 2.1u 150u 2.101u 0
 .control
 option sparse
 save v(outp) v(outn) v(xafe.tia_out) v(xafe.ref) v(xafe.xdcoc.vc) v(xafe.xdcoc.hold) v(xafe.xdcoc.armed)
-tran 1n 60u 0 5n
+tran 2n 60u 0 20n
 let vd = v(outp) - v(outn)
 meas tran vbase avg vd from=1u to=1.99u
 meas tran ref0 find v(xafe.ref) at=1.99u
@@ -94,9 +97,17 @@ let hold_300u_1us = h_300u_1us gt 0.9
 meas tran vcb_300u_1us find v(xafe.xdcoc.vc) at=49.99u
 meas tran vca_300u_1us find v(xafe.xdcoc.vc) at=54.001u
 let dvc_mv_300u_1us = (vca_300u_1us - vcb_300u_1us)*1000
+* hold and forced run, timed on the 1 mA pulse
+meas tran thr when v(xafe.xdcoc.hold)=0.9 rise=1 from=14u
+meas tran thf when v(xafe.xdcoc.hold)=0.9 fall=1 from=14u
+meas tran tar when v(xafe.xdcoc.armed)=0.9 rise=1 from=14u
+let hold_us = (thf - thr)*1e6
+let run_us = (tar - thf)*1e6
 let recovery_ns = recovery_ns_1000u
 echo "recovery_ns = $&recovery_ns"
 echo "resid_mv = $&resid_mv"
+echo "hold_us = $&hold_us"
+echo "run_us = $&run_us"
 echo "recovery_ns_150u = $&recovery_ns_150u"
 echo "drift_mv_150u = $&drift_mv_150u"
 echo "armed_150u = $&armed_150u"

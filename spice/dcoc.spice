@@ -84,36 +84,37 @@ XSW1 VC ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 * OVERLOAD TRIGGER
 * Trips at REF - GN ~0.2 V (~250 uA of light): REF's follower drops 2.5 uA across RD
 * more than GN's, so the trip follows res_high_po as the tia's Rf does
-* Followers: lvt, matched, 2.5 uA each
+* Followers: lvt, 8/1 for matching, 2.5 uA each
 XMCA VDD INP CSA VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 XMCB VDD GN CSB VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-* RD: ~80 kohm, the threshold's level shift
+* RD: 68 kohm (58-78), 170 mV at 2.5 uA, the threshold's level shift
 XRD CSA CSX VSS sky130_fd_pr__res_high_po W=0.35 L=67
-* Follower sinks: one unit each
+* Follower sinks: one IB unit each
 XMCT1 CSX IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCT2 CSB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Comparator: lvt PMOS pair on CSX and CSB, 0.2-0.5 V
+* Comparator: lvt PMOS pair, 4/1 for matching, gates at 0.2-0.5 V
 XMCP1 CD CSX CT VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP2 TRIP CSB CT VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Tail: one PB unit, 2.5 uA
 XMCTP CT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Load mirror, 1:1; TRIP rises when GN's follower falls below CSX
+* Load mirror: 2/1, 1:1; TRIP rises when GN's follower falls below CSX
 XMCN1 CD CD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCN2 TRIP CD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* TRIPB = not TRIP
+* TRIPB = not TRIP; minimum logic, NMOS half width
 XITP TRIPB TRIP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XITN TRIPB TRIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* FIRE = not TRIPB
+* FIRE = not TRIPB; minimum logic
 XIFP FIRE TRIPB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIFN FIRE TRIPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * HOLD TIMING
-* Set: SN = not (FIRE and ARMED)
+* Set: SN = not (FIRE and ARMED); minimum logic
 XSNP1 SN FIRE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNP2 SN ARMED VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNN1 SN FIRE SNX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNN2 SNX ARMED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Latch: HOLD = not (SN and RELEASE), RELEASE = not (RN and HOLD)
+* RELEASE side 2/0.15: it drives the 80/0.5 PMOS equalizer
 XLAP1 HOLD SN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLAP2 HOLD RELEASE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLAN1 HOLD SN LAX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -123,11 +124,17 @@ XLBP2 RELEASE HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.
 XLBN1 RELEASE RN LBX VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLBN2 LBX HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Hold timer: one PB unit, 2.5 uA, into CH from HOLD rising; RN falls at VH ~0.9 V
+* Reset switch: minimum, holds VH within mV of VSS at 2.5 uA
 XMHS VH PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMHR VH RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHR VH HOLDB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* HOLDB: its own inverter, so no DC loop through VH can hold HOLD high at the op;
+* minimum logic
+XHBP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHBN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * CH: 4.94 pF tt; 5.54 ss_hot, ss_hot_rlow, ss_cold; 4.37 ff_cold (MIM, any bias)
 XCH1 VH VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 XCH2 VH VSS sky130_fd_pr__cap_mim_m3_2 W=35 L=35 MF=1
+* RN = not VH; L 0.5 on the slow input for less crowbar current
 XRNP RN VH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRNN RN VH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Forced run: four PB units in series, ~0.6 uA, into CL from the hold's end; discharged in the hold
@@ -135,6 +142,7 @@ XMLS1 VL PB LS1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=
 XMLS2 LS1 PB LS2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLS3 LS2 PB LS3 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLS4 LS3 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Discharge: minimum, empties CL within ~10 ns of the hold's start
 XMLR VL HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * CL: 5.23 pF tt; 5.86 ss_hot, ss_hot_rlow, ss_cold; 4.63 ff_cold (MIM, any bias)
 XCL1 VL VSS sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1

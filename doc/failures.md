@@ -598,3 +598,26 @@ fit of tt.
   of a few kHz or at a bias, and the `make fingers` run before the fix (at commit 4b868dd)
   met every row. Its run after the fix (at commit 4d6ddb0) met every row with the same
   largest moves.
+
+## dcoc, overload hold at every amplitude
+
+Figures from `signoff sim` runs of the named bench (build/dcoc/...), or from scratch decks on
+tia, tia_ref and dcoc with the same corner headers (marked scratch), made on 2026-12-24.
+
+- Trigger as a pair with RD between its two 5 uA tails, tripping when the GN side's current
+  falls below half (1:1 mirror against 2.5 uA) or two thirds (2:3 mirror against 5 uA) of its
+  tail (scratch, DC_EN = 0, photocurrent ramped 0-400 uA in 40 us, five corners). The trip sat
+  at 206-278 uA of light (1:1) and 211-287 uA (2:3): at ss_cold 3-5 % above the largest data's
+  ones (200 uA), while Rf and RD track to +/-3 %. Cause: the pair's Vgs difference at the trip
+  (nUt ln 3 or ln 2 and the body effect, 26-58 mV over corners) does not follow Rf. Fix: two
+  matched followers at equal currents, RD in REF's, and a PMOS pair comparing their sources at
+  balance: the trip is RD's drop (body effect included), 226-263 uA over corners.
+- Hold by the D1-D2 equalizers alone, now 1.4 us long (overload, tt, first five-pulse cut): VC
+  rose 0.8-1.3 mV in each hold, and 300 uA for 1 us left OUTP - OUTN at -8.2 mV against the 10 mV
+  band at the hold's end. Cause: with D1 = D2 the output mirrors still differ by ~13 nA (their
+  Vds: VC ~0.45 V against D3), which the free-running loop hides as its -0.5 mV residual. Fix:
+  the mirrors' output (VO) switched off VC while the hold lasts (small transmission gate): VC
+  moves 0.02-0.36 mV a hold (overload, tt and ss_hot).
+- Hold timer with CH of 2 x 30 x 30 um MIM (scratch, five corners): 0.92 us at ff_cold and
+  1.03-1.12 us elsewhere, so at ff_cold the integrator would run through the last 80 ns of the
+  1 us pulse (each 100 ns of running costs ~3 us of recovery). Fix: 2 x 35 x 35 um.
