@@ -33,12 +33,12 @@ save v(outp) v(outn)
 * code 0 to 63
 tran 10n 30.2u 0 50n
 let vd = v(outp) - v(outn)
-meas tran m0 avg vd from=9.8u to=9.99u
-meas tran m2 avg vd from=11.9u to=12.1u
-meas tran m20 avg vd from=29.9u to=30.1u
-let o0 = 1000*m0
-let o2 = 1000*m2
-let o20 = 1000*m20
+meas tran m0a avg vd from=9.8u to=9.99u
+meas tran m2a avg vd from=11.9u to=12.1u
+meas tran m20a avg vd from=29.9u to=30.1u
+let o0 = 1000*m0a
+let o2 = 1000*m2a
+let o20 = 1000*m20a
 set r1a = "$&o0"
 set r1b = "$&o2"
 set r1c = "$&o20"
@@ -51,12 +51,12 @@ alter @vb4[pwl] = [ 0 1 10u 1 10.0001u 0 ]
 alter @vb5[pwl] = [ 0 1 10u 1 10.0001u 0 ]
 tran 10n 30.2u 0 50n
 let vd = v(outp) - v(outn)
-meas tran m0 avg vd from=9.8u to=9.99u
-meas tran m2 avg vd from=11.9u to=12.1u
-meas tran m20 avg vd from=29.9u to=30.1u
-let o0 = 1000*m0
-let o2 = 1000*m2
-let o20 = 1000*m20
+meas tran m0b avg vd from=9.8u to=9.99u
+meas tran m2b avg vd from=11.9u to=12.1u
+meas tran m20b avg vd from=29.9u to=30.1u
+let o0 = 1000*m0b
+let o2 = 1000*m2b
+let o20 = 1000*m20b
 set r2a = "$&o0"
 set r2b = "$&o2"
 set r2c = "$&o20"
@@ -69,12 +69,12 @@ alter @vb4[pwl] = [ 0 1 10u 1 10.0001u 1 ]
 alter @vb5[pwl] = [ 0 0 10u 0 10.0001u 1 ]
 tran 10n 30.2u 0 50n
 let vd = v(outp) - v(outn)
-meas tran m0 avg vd from=9.8u to=9.99u
-meas tran m2 avg vd from=11.9u to=12.1u
-meas tran m20 avg vd from=29.9u to=30.1u
-let o0 = 1000*m0
-let o2 = 1000*m2
-let o20 = 1000*m20
+meas tran m0c avg vd from=9.8u to=9.99u
+meas tran m2c avg vd from=11.9u to=12.1u
+meas tran m20c avg vd from=29.9u to=30.1u
+let o0 = 1000*m0c
+let o2 = 1000*m2c
+let o20 = 1000*m20c
 set r3a = "$&o0"
 set r3b = "$&o2"
 set r3c = "$&o20"
@@ -88,12 +88,12 @@ alter @vb5[pwl] = [ 0 1 10u 1 10.0001u 1 ]
 alter @ipd[pwl] = [ 0 0 10u 0 10.001u 50u ]
 tran 10n 30.2u 0 50n
 let vd = v(outp) - v(outn)
-meas tran m0 avg vd from=9.8u to=9.99u
-meas tran m5 avg vd from=14.9u to=15.1u
-meas tran m20 avg vd from=29.9u to=30.1u
-let o0 = 1000*m0
-let o5 = 1000*m5
-let o20 = 1000*m20
+meas tran m0d avg vd from=9.8u to=9.99u
+meas tran m5d avg vd from=14.9u to=15.1u
+meas tran m20d avg vd from=29.9u to=30.1u
+let o0 = 1000*m0d
+let o5 = 1000*m5d
+let o20 = 1000*m20d
 echo "offset_0_mv_0to63 = $r1a"
 echo "offset_2us_mv_0to63 = $r1b"
 echo "offset_20us_mv_0to63 = $r1c"
