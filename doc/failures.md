@@ -602,19 +602,20 @@ fit of tt.
 ## VGA offset loop after code and light steps (review S3)
 
 - New bench offset_step (the whole chain, dark, DC_EN = 1, settled from the operating point;
-  `signoff sim ... offset_step`, 2026-12-24, on 4712fdb's circuit). OUTP - OUTN 2 us after a code
-  step 0 to 63: -27.5 mV at tt, -20.6 to -37.8 mV over the other corners (limit +/-10);
-  63 to 0: 0.07 mV; 20 to 50: -6.3 mV at tt, -8.5 mV at ss_hot_rlow; 5 us after 50 uA of light
-  at code 63: +66.2 mV at tt, +53.3 to +113.8 mV over corners. 20 us after: -10.5, 0.04, -3.9
-  and -14.3 mV at tt. Causes (diagnostic runs at tt): the loop nulls stage 2's outputs to its own
+  `signoff sim ... offset_step`, 2026-12-24, on 4712fdb's circuit). OUTP - OUTN 2 us after a
+  code step 0 to 63: -27.5 mV at tt, -20.6 to -37.8 mV over the other corners (limit +/-10); 63
+  to 0: 0.07 mV; 20 to 50: -6.3 mV at tt, -8.5 mV at ss_hot_rlow; 5 us after 50 uA of light at
+  code 63: +66.2 mV at tt, +53.3 to +113.8 mV over corners. 20 us after: -10.5, 0.04, -3.9 and
+  -14.3 mV at tt. Causes (diagnostic runs at tt): the loop nulls stage 2's outputs to its own
   sense offset (-0.5 mV, systematic), which stage 2's gain of 0.24 at code 0 refers to -2.3 mV
-  at stage 1's outputs, so the correction settles at +12.2 uA at code 0 against -2.2 uA at
-  code 63 (the dcoc residual, -0.5 mV, times stage 1's pair gm); at code 63 the same 12.2 uA
-  into 69 uA loads is -9.7 mV at stage 1 and -29 mV at the output, and the loop (tau ~18 us,
-  its OTA at 24 of 78 nA) has moved VI 3.6 of 42 mV after 2 us. A 0.8 mV source cancelling
-  the sense offset (scratch run) brings the 0 to 63 figure to -5.6 mV: the output moves 29 mV
-  per mV of sense offset. After light, REF - tia OUT is still 8.5 mV 5 us on (dcoc slews at
-  45 mV/us for ~1 us, then tau 2.4-3 us): ~90 mV at the output; the offset loop, its OTA
-  saturated while stage 2 sits at +190 mV, winds VI up by 36 mV (12 uA), -25 mV at 5 us and
-  -14.3 mV at 20 us. Fix: phase 2, after review of the plan (a correction referred to stage 1's
-  input, a hold at low codes and in saturation, a gear after code steps, start from rest).
+  at stage 1's outputs, so the correction settles at +12.2 uA at code 0 against -2.2 uA at code
+  63 (the dcoc residual, -0.5 mV, times stage 1's pair gm); at code 63 the same 12.2 uA into 69
+  uA loads is -9.7 mV at stage 1 and -29 mV at the output, and the loop (tau ~18 us, its OTA at
+  24 of 78 nA) has moved VI 3.6 of 42 mV after 2 us. A 0.8 mV source cancelling the sense offset
+  (scratch run) brings the 0 to 63 figure to -5.6 mV: the output moves 29 mV per mV of sense
+  offset. After light, REF - tia OUT is still 8.5 mV 5 us on (dcoc slews at 45 mV/us for ~1 us,
+  then tau 2.4-3 us): with the offset loop frozen (scratch run, VI on 1 mF) the output reads
+  +78.7 mV at 5 us, +14.7 at 10 us, +2.3 at 20 us. The running loop, its OTA saturated while
+  stage 2 sits at +190 mV, winds VI up by 36 mV (12 uA): -13, -24 and -17 mV of it at 5, 10 and
+  20 us. Fix: phase 2, after review of the plan (a correction referred to stage 1's input, a
+  hold at low codes and in saturation, a gear after code steps, start from rest).
