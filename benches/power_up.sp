@@ -1,7 +1,8 @@
 ormtia power-up: the chain from a supply ramp
 * VDD rises from 0 in {tr} (1 us); IREF's 10 uA and the logic inputs rise with it (code 63 is every
 * bit at VDD, DC_EN at VDD, TEST_EN at 0), through the usual 1 kohm. Dark.
-* settle_us: from VDD starting to rise until OUTP - OUTN stays within 10 mV of its value at 300 us.
+* settle_us: from VDD starting to rise until OUTP - OUTN stays within 10 mV of its value at 300 us;
+* overshoot_mv: its largest excursion past that value (after it first crosses it, from 3 us on).
 * Then code 32 with a 2 us ramp (the review's E8 case): settle32_us, the same to within 2 mV of its
 * value at 800 us (the VGA offset loop is slow at code 32). resid_mv, resid32_mv: REF - tia OUT at
 * the end (the mean-current loop's settled input offset, near 0 when the loop is alive); drift_mv,
@@ -51,11 +52,20 @@ meas tran v250 find vd at=250u
 let late = time * (abs(vd - vfin) gt 0.01)
 meas tran tset max late
 let settle_us = tset*1e6
+* overshoot: the largest |vd - vfin| from vd's first crossing of vfin 2 us after the ramp on
+* (0 when it never crosses)
+meas tran vstart find vd at=3u
+let side = 2*(vstart gt vfin) - 1
+let past = (time gt 3u) * ((vd - vfin)*side lt 0)
+let tx = vecmin(time*past + 1*(1 - past))
+let exc = abs(vd - vfin) * (time ge tx)
+let overshoot_mv = vecmax(exc)*1000
 meas tran ref1 find v(xafe.ref) at=300u
 meas tran out1 find v(xafe.tia_out) at=300u
 let resid_mv = (ref1 - out1)*1000
 let drift_mv = (vfin - v250)*1000
 echo "settle_us = $&settle_us"
+echo "overshoot_mv = $&overshoot_mv"
 echo "resid_mv = $&resid_mv"
 echo "drift_mv = $&drift_mv"
 alterparam code = 32

@@ -30,8 +30,10 @@ Xvga1 VDD VSS ref tia_out s1p s1n ic1a ic2a ib_vga1 vga_stage
 Xvga2 VDD VSS s1p s1n s2p s2n ic1b ic2b ib_vga2 vga_stage
 Xbuf VDD VSS s2p s2n OUTP OUTN ib_buf outbuf
 
-* VGA offset loop: senses stage 2, corrects at stage 1
-Xvoc VDD VSS s2p s2n s1p s1n ib_voc vga_offset
+* VGA offset loop: senses stage 2, corrects at stage 1's outputs by an input-referred share
+* (its aux tail copies stage 1's IC2); learns only at code >= 32 (CODE5) and holds while
+* stage 1's input (REF - tia OUT) is unsettled
+Xvoc VDD VSS s2p s2n s1p s1n ic2a ref tia_out CODE5 DC_EN ib_voc vga_offset
 
 * Wire loads between blocks: ~0.1 fF/um of minimum metal2 over the routes of the floorplan, fixed at every corner
 Cw_ipd IPD VSS 10f

@@ -619,3 +619,41 @@ fit of tt.
   stage 2 sits at +190 mV, winds VI up by 36 mV (12 uA): -13, -24 and -17 mV of it at 5, 10 and
   20 us. Fix: phase 2, after review of the plan (a correction referred to stage 1's input, a
   hold at low codes and in saturation, a gear after code steps, start from rest).
+- Phase 2, first try (vga_offset rebuilt, offset_step, tt, 2026-12-24). Correction: an lvt pair
+  2/0.25 a side on stage 1's outputs whose tail copies stage 1's tail / 12 (five 5/0.5 fingers
+  on stage 1's IC2 diode and 6.7 uA from IB), so it subtracts (VI - VR)/12 from stage 1's
+  input at every code; integrating cap a 10.1 pF MIM from VI to VR, a PMOS diode at the sense
+  mirror's density (VI - VR starts at 0 with the supply; the sense's systematic offset goes).
+  Learning at every code: 0 to 63 -4.65 mV, 63 to 0 +0.01, 20 to 50 -0.86; but over 5 mismatch
+  samples (--samples 5) 0 to 63 reads -137 to +105 mV and 20 to 50 -36 to +18: at code 0 the
+  loop settles to the sense's own offset divided by the VGA's gain of 0.06, as the review
+  feared. Fix: below code 32 (CODE5 low) the sense tail feeds a twin pair that drives VI back
+  to VR (rest, tau ~10 us), not a hold (F4: a held state leaks away; rest is a known state).
+  Then tt -6.7, +0.01, -2.6 mV; 5 samples -35.8 to +58.1 (0 to 63), -18.1 to +36.3 (20 to 50).
+- Power-up with that cut (power_up, tt): settles in 185 us (147 before), overshoot 136 mV
+  (60.5 mV before, by the new overshoot_mv). VI - VR starts at -5 mV, but REF comes up through
+  tia_ref's 1 Mohm and 20 pF for ~90 us (REF - tia OUT -840 mV at 1 us, -28 mV at 80 us), stage
+  2 sits at -310 mV and the sense slews VI - VR to -460 mV. Fix: a hold while the input side is
+  unsettled: a window on REF - tia OUT (each through 2 Mohm and 2.47 pF), two weak-inversion
+  comparators of 3 against 4 fingers (threshold n Ut ln(4/3), ~10 mV) whose wired OR dumps the
+  sense tail to VDD, only with DC_EN high. The VGA's own offset never shows at REF - tia OUT,
+  so a one-sided offset can't lock it (review F1). Its first cut held for ever (0 to 63
+  -52.6 mV): its regular-Vt PMOS mirrors (|Vth| ~1 V) pushed the pairs into triode, and 5T
+  outputs at ~0.6 V low left series NMOS switches half on. Fix: lvt mirrors, a PMOS wired OR
+  and a dump switch. Then power-up settles in 172 us with 39.4 mV of overshoot; 20 us after the
+  light -6.8 mV (-14.1 without the hold).
+- 0 to 63 from rest over corners (offset_step, five corners): -9.0 mV at ss_hot, -10.7 mV at
+  ss_hot_rlow (limit +/-10): at rest the output carries the dcoc residual (-0.5 mV at tt) times
+  the chain's gain, and the loop at fu 7.4 kHz (ss_hot) corrects ~10 % in 2 us. Fix: a gear
+  (review F2, F3, F5 considered): for ~3 us after CODE5 rises, with DC_EN high, 0.83 uA more in
+  the sense tail (fu x13). The 5T sense with its own mirror has no common mode to collapse
+  (F2); it fires only on CODE5, so test mode (DC_EN low) and steps between codes >= 32 keep the
+  slow loop. Then -2.8 mV at tt, -6.5 at ss_hot_rlow, -1.4 to -5.2 elsewhere.
+- Left out: the overload hold on stage 2 (F1: a one-sided offset locks it; the window on the
+  input side stops the wind-up it was for), the fully differential integrator and its CMFB (the
+  cap to VR starts from rest without one), a gear tail scaled with the code (F3: over mismatch
+  from rest the 0 to 63 step still leaves tens of mV; the rows at the corners are met).
+- 50 uA of light at code 63 (offset_after_light) still misses: +66.2 mV at tt 5 us on, +57.1
+  to +113.9 mV over corners. It is dcoc's acquisition (+78.7 mV with the loop frozen); the hold
+  keeps the loop out of it. Needs dcoc several times faster than its unity-gain rows allow
+  (review F8), which is dcoc's owner's.
