@@ -26,8 +26,8 @@ VD1 vdd vd1 0
 VD2 vdd vd2 0
 VD3 vdd vd3 0
 VDT vdd vdt 0
-XTIA vdt 0 tin inn tvb tia
-XREF vdt 0 tvb inp tia_ref
+XTIA vdt 0 tin inn tvb tvc tvn tia
+XREF vdt 0 tvb tvc tvn inp tia_ref
 CPD tin 0 0.6p
 I11 vdd ic1a {ic1v}
 I21 vdd ic2a {ic2v}
