@@ -1,6 +1,9 @@
 * AGC CODE
 * The code an AGC settles to: the 1 MHz transimpedance nearest to 200 mV peak-to-peak for
-* 80 uA, found by bisection over the code sources (the gain rises with code), then set
+* 80 uA, found by bisection over the code sources (the gain rises with code), then set.
+* Every operating point of the chain goes to gmin stepping after plain Newton fails: noopiter
+* goes there at once (the same figures at tt, 2026-12-24)
+option noopiter
 op
 let vsup = v(vdd)
 set vsup = "$&vsup"

@@ -29,14 +29,16 @@ Vten tend 0 0
 Vden dend 0 {vdd}
 
 .control
+* Step: 200 ps at most; at tt (2026-12-24) the eyes moved -0.16 and +0.08 mV (of 87 and 83 mV
+* margins) against 100 ps
 save v(outp) v(outn)
-tran 100p 962n 0 100p
+tran 100p 962n 0 200p
 let vdiff = v(outp) - v(outn)
 wrdata codestep_1.txt vdiff
 alterparam code_b = 17
 reset
 save v(outp) v(outn)
-tran 100p 962n 0 100p
+tran 100p 962n 0 200p
 let vdiff = v(outp) - v(outn)
 wrdata codestep_30.txt vdiff
 .endc

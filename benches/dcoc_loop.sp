@@ -80,7 +80,6 @@ VINNF innf 0 1.3
 VSKF skf 0 1.2
 
 .control
-option sparse
 save v(refa) v(refb) v(refe) v(refg) v(refi) v(outi) v(outa) v(outb) v(outc) v(outd) v(oute) v(outg)
 + i(vmsa) i(vmsb) i(vmsc) i(vmsd) i(vmse) i(vmsg) i(vmsh) i(vskf) v(xe.inn) v(xa.inn) v(xb.inn) v(xg.inn)
 tran 20n 120u

@@ -10,6 +10,10 @@ Ipd 0 pd dc 0 ac 1
 
 .control
 shell rm -f gainlaw.txt
+* each code's operating point starts from the junctions' guesses and plain Newton fails at
+* every one before gmin stepping converges: go straight to gmin stepping (same figures to
+* the last printed digit at tt, 2026-12-24)
+option noopiter
 op
 let vsup = v(vdd)
 set vsup = "$&vsup"

@@ -48,6 +48,8 @@ CLP bp 0 200f
 CLN bn 0 200f
 
 .control
+* each code's operating point goes to gmin stepping after plain Newton fails: go at once
+option noopiter
 * CURRENTS AND COMMON MODES AT EVERY CODE
 dc vx 0 63 1
 let ict = i(vict)

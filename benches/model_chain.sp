@@ -19,6 +19,8 @@ Vten tend 0 0
 Vden dend 0 {vdd}
 
 .control
+* each code's operating point goes to gmin stepping after plain Newton fails: go at once
+option noopiter
 @OSDI@
 shell rm -f chain_ac.txt
 let code = 0

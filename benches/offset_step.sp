@@ -28,6 +28,7 @@ Vden dend 0 {vdd}
 Ipd 0 pd pwl(0 0 10u 0 10.001u 0)
 
 .control
+* the sparse solver: with KLU this deck ran several times slower at tt (2026-12-24)
 option sparse
 save v(outp) v(outn)
 * code 0 to 63

@@ -24,6 +24,7 @@ Ipd 0 pd dc 0 pwl(0 0 2u 0 2.001u 150u 2.1u 150u 2.101u 0
 + 50u 0 50.001u 300u 51u 300u 51.001u 0)
 
 .control
+* the sparse solver: KLU was no faster on this deck at tt (95 s against 86 s, 2026-12-24)
 option sparse
 save v(outp) v(outn) v(xafe.tia_out) v(xafe.ref) v(xafe.xdcoc.vc) v(xafe.xdcoc.hold) v(xafe.xdcoc.armed)
 tran 2n 60u 0 20n

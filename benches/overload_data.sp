@@ -25,7 +25,6 @@ FDATA 0 pd VDATA {kdata}
 ISTEP 0 pd dc 0 pwl(0 0 5u 0 5.001u {astep})
 
 .control
-option sparse
 save v(xafe.ref) v(xafe.tia_out) v(xafe.xdcoc.gn) v(xafe.xdcoc.hold)
 * DATA, CODE 0
 tran 50p 962n 0 100p

@@ -43,7 +43,6 @@ Clp outp 0 200f
 Cln outn 0 200f
 
 .control
-option sparse
 save v(outp) v(outn) v(xafe.ref) v(xafe.tia_out)
 tran 20n 300u 0 50n uic
 let vd = v(outp) - v(outn)

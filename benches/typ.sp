@@ -33,8 +33,10 @@ XT22 d22 s22 load_twin
 .control
 .include agc_code.inc
 
+* Step: 200 ps at most. At tt (2026-12-24) against 100 ps: eye height +0.18 mV (of a 71 mV margin),
+* about zero +0.29 mV, width unchanged, least load current -0.6 % (of 12.9)
 save v(outp) v(outn) i(V11) i(V12) i(V21) i(V22)
-tran 100p 962n 0 100p
+tran 100p 962n 0 200p
 let vdiff = v(outp) - v(outn)
 wrdata eye.txt vdiff
 let l11 = i(V11)

@@ -84,6 +84,9 @@ XTB1 b1d ib1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps
 XTB2 b2d ib2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
+* plain Newton fails at nearly every one of these operating points before gmin stepping
+* converges: go straight to gmin stepping
+option noopiter
 foreach c 0 32 63
   alterparam code = $c
   reset

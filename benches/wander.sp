@@ -13,8 +13,9 @@ ormtia baseline wander: 32-bit runs inside the PRBS7 stream
 .control
 .include agc_code.inc
 
+* Step: 200 ps at most; at tt (2026-12-24) the eye moved +0.15 mV (of a 70 mV margin) against 100 ps
 save v(outp) v(outn)
-tran 100p 1140n 0 100p
+tran 100p 1140n 0 200p
 let vdiff = v(outp) - v(outn)
 wrdata eye.txt vdiff
 .endc

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed on paper twice, before any circuit was drawn (D1 to D12) and while the
 first cut was being built (R1 to R4). The first cut was then reviewed as built (E1 to E12).
 The plan of the offset loop added after that review was reviewed on paper before the loop
-was built (V1 to V7). The figures of the D, R and V cases are hand calculations on the plan,
-not simulations. Each table gives the failing case, its severity, the fix or the reason for
+was built (V1 to V7). The chain as built was then reviewed as a whole (S1 to S15), the plans
+of its second revision on paper (P1 to P4), and the repaired offset loop's plan on paper
+before it was built (O1 to O8). The figures of the D, R, V, P and O cases are hand
+calculations on the plans, not simulations; those of the S cases come from short runs. Each table gives the failing case, its severity, the fix or the reason for
 none, and the run that covers it. The results section gives each case's rows with their
 figures from one sign-off run.
 
@@ -273,8 +275,9 @@ outputs. It was reviewed on paper from the specification and the plan alone.
      - Supply ripple above the loop's band reaches the output differentially, with VI held to
        VSS and VR following VDD.
      - Medium
-     - The integrating capacitor goes to VDD, so VI follows VDD as VR does.
-     - none (the benches' supply is ideal)
+     - The integrating capacitor went to VDD, so VI followed VDD as VR does; since the
+       second revision it lies from VI to VR (S12), which keeps the ripple common mode.
+     - supply_rejection_100k, _1m, _10m, _100m
    * - V5
      - Stage 1's common-mode budget is 80 uA a side at full correction, not 40.
      - Low
@@ -290,6 +293,236 @@ outputs. It was reviewed on paper from the specification and the plan alone.
      - Low
      - None, since it is counted in the stage-pole row.
      - vga_stage_ac
+
+Review of the built chain
+-------------------------
+
+The chain as built at commit 7407745, with every row of the specification met at five corners,
+was reviewed as a whole (S1 to S15), each fault confirmed by a short run of one bench at one
+corner (the review's figures are those runs'). S4 to S10 are the next revision's (matching as
+drawn, a model that predicts the law, logic checks that can fail) and stand open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - 1 V of AC on VDD, 50 uA of mean light, code 63, tt: 237 nA of input-referred current
+       per mV of supply, flat from 0.1 to 100 MHz, at every code. OUT followed VDD by ~0.19
+       through the inverter PMOS's gm, while REF is low-passed to VSS at 9 kHz.
+     - High
+     - No PMOS gate on IN: the gain NMOS under an NMOS cascode, its current from a cascoded
+       PMOS source into the cascode node and a small long source into OUT, the biases
+       filtered at 4-9 kHz (the filters that follow VDD over an n-well at VDD). tia_ref
+       copies it at 1/4 on the same biases. A departure from the specification's words
+       "inverter-based": the input device is an NMOS alone.
+     - supply_rejection_100k, _1m, _10m, _100m (code 63, every corner)
+   * - S2
+     - 100 ns pulses of 150-500 uA at code 63 took 2.7-3.6 us to clear (the hold fired only
+       on an absolute GN below ~0.6 V, ~600 uA), and 300 uA for 1 us ~23 us.
+     - High
+     - A trigger on REF - GN from two matched followers with RD in REF's (226-263 uA of
+       light over the corners, beyond the largest data's ones at 200 uA), a timed hold of
+       1.3-1.6 us, then a forced run of 5.5-7 us before it may fire again; the integrator's
+       output switched off VC while it holds.
+     - overload_recovery_1000ua, _500ua, _300ua, _300ua_1us, _150ua;
+       overload_no_hold_data_code0, _agc; dcoc_acquire_200ua_code0, _code63
+   * - S3
+     - Dark, code 0 to 63: -29.8 mV at the output 2 us on, within 10 mV only after ~19 us;
+       light at code 63 winds the loop up. The eye row was blind to where zero sits.
+     - Medium-High
+     - The loop's repair was planned and reviewed first (O1 to O8): a correction at stage
+       1's input in ratio to its tail, rest below code 32, a hold on the input side, a gear
+       for ~3 us after CODE5 rises. The code steps are met; 5 us after 50 uA of light the
+       output still carries dcoc's acquisition (O8), listed as unmet in the pending list. A
+       row on the eye against a zero threshold.
+     - offset_after_code_0to63, _63to0, _20to50; offset_after_light (unmet); eye_about_zero
+   * - S4
+     - The kit's length-of-diffusion stress, which no extraction here sees, puts the loads
+       +15-19 % off at code 63 and 2.35 mV of offset on stage 1's pair.
+     - High
+     - Open: the next revision (dummies on the devices' own diffusions, the quad
+       interleaved, a 'tool:' row with its own check).
+     - none yet
+   * - S5
+     - The model's stage parameters are fitted to the chain's own 64 codes, so its agreement
+       rows compare a fit with its data.
+     - High
+     - Open: the next revision (parameters from block benches, the law a prediction).
+     - none yet
+   * - S6
+     - The sequencer bench sets its own hold count, so a wrong default in the RTL passed.
+     - Medium
+     - Open: the next revision.
+     - none yet
+   * - S7
+     - No planted fault fails a model figure.
+     - Medium
+     - Open: the next revision.
+     - none yet
+   * - S8
+     - The flow reads setup at slow and hold at fast only, and not its unconstrained
+       endpoints.
+     - Medium
+     - Open: the next revision.
+     - none yet
+   * - S9
+     - Layout capacitance on vga_stage's outputs: 203 to 290 fF, pole 1104 to 765 MHz at
+       ss_hot_rlow (707 MHz with the missing well junction).
+     - Medium
+     - Open: the next revision (the IC1 mirror folded, mirror-image routing).
+     - stage_pole_code63 (met as extracted); the 'tool:' row on the well junction
+   * - S10
+     - The input side is undrawn: 5 fF of estimated wiring on the tia's IN and OUT, and the
+       trip-point mismatch set by tia_ref's devices.
+     - Medium
+     - Open: the next revision (tia and tia_ref drawn as one cell).
+     - tia_trip_mismatch (schematic)
+   * - S11
+     - Long runs: dcoc's droop of ~0.13 % a bit closes the eye after a long run; no line
+       code is stated.
+     - Low
+     - A bench with 32-bit runs of ones and zeros in the PRBS7 stream at the AGC's code; the
+       datasheet states the longest run.
+     - eye_32bit_runs
+   * - S12
+     - vga_offset's capacitor started at VDD: +58 mV of overshoot at power-up.
+     - Low
+     - The capacitor from VI to VR, starting from rest.
+     - power_up, power_up_overshoot (printed)
+   * - S13
+     - Comments that disagreed with their devices (dcoc's output mirrors, Y against CX, RX at
+       ss_cold, the CMFB quad's dummies, offset.sp).
+     - Low
+     - Said again from the devices at their bias, with the figures over the corners.
+     - none (comments)
+   * - S14
+     - Headroom rows read at a fixed input bias; the CMFB tail 48 mV over Vdsat at ss_cold;
+       dcoc's residual 2.01 mV at 260 uA.
+     - Low
+     - Rows read where the chain puts the inputs; the CMFB tail resized and given a row;
+       the residual read at 260 uA.
+     - stage1_tail_headroom_code63, follower_tail_headroom, cmfb_tail_headroom_code0,
+       dcoc_residual_260ua
+   * - S15
+     - The datasheet left out the output common-mode range, IREF's compliance and what TEST
+       held high after DONE does; the model holds some figures at tt only.
+     - Low
+     - The datasheet's three parts written; the model's part is S5's.
+     - iref_pin_voltage; the datasheet's output common-mode table
+
+Review of the second revision's plan
+------------------------------------
+
+The plans for the repairs were reviewed on paper, from the specification and the plans alone
+(P1 to P4); the figures are the reviewer's hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - The AGC's window comparator is not offset-proof: +20.5 mV of offset narrows a 1.2 dB
+       window to 0.85 dB, and the loop toggles between two codes.
+     - High
+     - Open: the AGC mode, built after the next revision, auto-zeroes its comparator.
+     - none yet (no AGC mode)
+   * - P2
+     - A single min-hold reads output DC as amplitude after a light step.
+     - High
+     - Open: the AGC mode sums both sides' holds and waits for dcoc after DC_EN rises.
+     - none yet (no AGC mode)
+   * - P3
+     - An overload trigger low enough for 150 uA sits inside normal data and would latch
+       the loop in acquisition or bias its mean.
+     - High
+     - The trigger sits beyond the largest data's ones; the 150 uA pulse has its own, longer
+       limit.
+     - overload_no_hold_data_code0, _agc; overload_recovery_150ua
+   * - P4
+     - A split REF capacitor leaves ~100 nA/mV at 100 MHz, since OUT's supply gain turns by
+       +20-24 degrees there.
+     - High
+     - OUT's own supply gain cut at the source (S1); no split capacitor.
+     - supply_rejection_100m (every corner)
+
+Review of the offset loop's second plan
+---------------------------------------
+
+The repaired offset loop (S3) was written as a short plan and reviewed on paper by one
+reviewer given the specification and the plan alone (O1 to O8); the circuit then built
+departs from the plan where the cases below say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - O1
+     - The overload hold on stage 2's outputs is one-sided against offsets: an offset past
+       its window holds the loop for good, with nothing left to null it.
+     - High
+     - No hold on stage 2. The hold is a window on REF - tia OUT, the input side, where the
+       VGA's own offset never shows, with DC_EN high only.
+     - offset_after_light_20us (printed), power_up
+   * - O2
+     - A gear that raises the sense tail collapses a fully differential integrator's common
+       mode, since its loads do not follow.
+     - High
+     - The integrator built single-ended, a 5T pair with its own mirror and the cap from VI
+       to VR; the gear adds tail current only.
+     - offset_after_code_0to63 (every corner)
+   * - O3
+     - The gear is too slow to undo the mismatch state carried from rest: at code 63 the
+       rest offset reaches tens of mV over samples.
+     - High
+     - Gear at fu x13 for ~3 us; the rows at the corners are met. Before the gear, 5
+       mismatch samples at tt read -35.8 to +58.1 mV 2 us after 0 to 63; no mismatch run
+       of the step was made with the gear. A gear scaled with the code is left out.
+     - offset_after_code_0to63 (corners; no mismatch row)
+   * - O4
+     - A held state below code 32 leaks through the off device and is not known.
+     - Medium
+     - Below code 32 VI returns to VR (rest, tau ~10 us), a known state.
+     - offset_after_code_20to50, offset_after_code_63to0
+   * - O5
+     - The gear's one-shot and the code's settling are not ordered: the gear may end before
+       stage 2 leaves saturation.
+     - Low
+     - The gear fires on CODE5 rising, for ~3.7 us, longer than the chain's settling.
+     - offset_after_code_0to63
+   * - O6
+     - The mismatch budget leaves out the loads' and PMOS sources' terms.
+     - Low
+     - Accepted: no mismatch row on the steps; the samples' figures are in the design
+       failures.
+     - none (design failures)
+   * - O7
+     - The plan's test-mode case used code 44; the sequencer's top test code is 40, where the
+       loop is slower.
+     - Low
+     - None needed: test mode runs with DC_EN low and no gear; the test-mode rows hold.
+     - test_mode_error, test_mode_error_mismatch
+   * - O8
+     - 5 us after 50 uA of light the output carries dcoc's acquisition (+78.7 mV with the
+       loop frozen); no offset loop can remove it within dcoc's 20-100 kHz unity gain.
+     - Medium
+     - Open: listed as unmet with its best figure; the attempts are in the design failures.
+     - offset_after_light (unmet)
 
 Results
 -------

@@ -233,11 +233,59 @@ the CI run of b970453), mostly the output and TAIL wiring of vga_stage (72 and 1
 
 ## Offset
 
-The VGA offset loop senses stage 2's outputs through 1 Mohm and sources a correction
-current into stage 1's outputs; its unity gain is ~1 kHz at code 32 and 6-10 kHz at code 63.
-It runs at all times, also with DC_EN = 0, so the reported output offset (code 63, dark,
-DC_EN = 0) is what is left after it: the buffer's offset and the loop's own. At low codes
-the correction clamps for large offsets; the VGA's gain there is ~0.1.
+The VGA offset loop senses stage 2's outputs through 1 Mohm and corrects at stage 1's input
+side: a pair at 1/12 of stage 1's pair, on a tail copied from stage 1's own at 1/12, subtracts
+(VI - VR)/12 from stage 1's input, so one state of the loop holds at every code. Its unity
+gain is ~10 kHz at code 63 (vga_offset_unity_gain_code63 in the table). It runs at all
+times, also with DC_EN = 0, so the reported output offset (code 63, dark, DC_EN = 0) is what
+is left after it: the buffer's offset and the loop's own. Below code 32 (CODE[5] low), where
+the VGA's gain is under 1 and no sensor after it can learn stage 1's offset, the integrator
+returns to its rest state (VI = VR) with a time constant of ~10 us. With DC_EN high it holds
+while the input side is unsettled (the 5 us mean of REF - tia OUT beyond ~10 mV, as while the
+mean-current loop acquires), and for ~3 us after CODE[5] rises it runs 13 times faster, so the
+rest state is corrected within the 2 us that a code step allows. Its integrating capacitor lies
+from VI to VR and starts at rest with the supply.
+
+## Steps of code and light
+
+The benches' records start settled; the output's mean offset is read 2 us after a code step
+and 5 us after light arrives, against +/-10 mV (the offset_after rows). In a `signoff sim
+offset_step` run at tt on commit 16a72b9 (2026-12-24): -2.8 mV 2 us after code 0 to 63, 0.0 mV
+after 63 to 0, -1.3 mV after 20 to 50; 20 us after, -0.9, 0.0 and -1.2 mV. 5 us after 50 uA of
+light arrives at code 63 the output still reads +67.3 mV (-6.7 mV 20 us after): the
+mean-current loop, whose unity gain must stay at 20-100 kHz, has not yet taken the new mean,
+and the VGA at code 63 amplifies its residual. This row is unmet and listed in the pending
+list.
+
+## Supply rejection
+
+The tia and its replica hold no PMOS gate on the input: the gain device is an NMOS under an
+NMOS cascode, fed by a cascoded PMOS source whose biases are filtered at ~4 kHz, so OUT
+follows VDD only through the sources' output conductance. The supply_rejection rows give
+the supply's ripple as input-referred photocurrent, |(OUTP - OUTN)/VDD| over the
+transimpedance, at code 63 with 50 uA of mean light: at tt 8.7, 2.3, 2.4 and 14.5 nA per mV
+of ripple at 0.1, 1, 10 and 100 MHz (`signoff sim supply_rejection` at tt, commit 16a72b9,
+2026-12-24); the table has every corner. 1 mV of ripple at 1 MHz is then worth under 2 % of the
+chain's input-referred noise current (140 nA at tt in the same tree's noise run).
+
+## Overload
+
+An overload of the input (REF - GN past ~0.2 V, 226-263 uA of light over the corners, above
+the ones of the largest normal data at 200 uA) holds the mean-current loop's integrator for
+1.3-1.6 us, then forces it to run for 5.5-7 us before the hold may fire again, so a lasting
+overload cannot stop acquisition. The overload rows read, at code 63 in the dark, the time
+from a pulse's end until the output stays within 10 mV: at tt 33 ns after 1 mA for 100 ns, 31
+ns after 500 uA, under 1 ns after 300 uA for 100 ns and for 1 us, and 2.7 us after 150 uA,
+which lies inside the data's range and is worked off by the loop (`signoff sim overload` at
+tt, commit 16a72b9, 2026-12-24). Under the largest normal data (250 uA mean, 400 uA
+peak-to-peak) at code 0 and at the AGC's code the hold never fires (overload_no_hold rows).
+
+## Long runs
+
+The mean-current loop sees a run of equal bits as a change of mean, and its droop closes the
+eye over the bits that follow. The eye_32bit_runs row reads the eye at the AGC's code with a
+run of 32 ones and one of 32 zeros inside the PRBS7 stream: the longest run the eye survives
+above 100 mV is stated there for 32 bits, at every corner; longer runs were not run in CI.
 
 ## Test mode
 
