@@ -6,6 +6,8 @@ dcoc: mean-current loop with the tia and tia_ref
 * D 50 uA, DC_EN = 0 (sink leak); E dark, DC_EN = 1; I 260 uA, DC_EN = 1 (the sink's top); F the dcoc alone with ISINK held at 1.2 V
 * (top of the trip-point window) and INN 0.2 V above INP, so the integrator holds the sink off
 * and only the standing source flows
+* dcoc's UNS (the gear, from vga_offset's window in the chain) is held low: the rows here are the
+* steady-state loop; the chain benches (offset_step, power_up, overload) run the gear
 * Figures: fu_5u_khz, fu_200u_khz, fu_250u_khz (f_u = 1/(2 pi tau) from the 63 % point of the
 * net current), resid_5u_mv, resid_200u_mv, resid_250u_mv, resid_260u_mv, resid_dark_mv (REF - OUT settled:
 * the loop's input offset), tsettle_us, tsettle_250u_us (C, H: net current within 1 % of its
@@ -34,7 +36,7 @@ XTIA vdd 0 ipd out vb vc vn tia
 CLO out 0 35f
 * loop-gain probe: 0 V in tran, 1 V AC between tia OUT and dcoc INN
 VINJ inn out dc 0 ac 1
-XDC vdd 0 ref inn en sk ib dcoc
+XDC vdd 0 ref inn en sk ib 0 dcoc
 IB vdd ib 10u
 .ends
 
@@ -73,7 +75,7 @@ IPE 0 pde dc 0
 IPI 0 pdi dc 260u
 
 * standing current alone: the sink driven off
-XF vdd 0 inpf innf enh skf ibf dcoc
+XF vdd 0 inpf innf enh skf ibf 0 dcoc
 IBF vdd ibf 10u
 VINPF inpf 0 1.1
 VINNF innf 0 1.3

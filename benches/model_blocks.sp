@@ -39,7 +39,7 @@ RS vin inn 100
 XS1 vdd 0 inp inn o1p o1n ic1a ic2a ib_vga1 vga_stage
 XS2 vdd 0 o1p o1n o2p o2n ic1b ic2b ib_vga2 vga_stage
 XBUF vdd 0 o2p o2n bp bn ib_buf outbuf
-XO vdd 0 o2p o2n o1p o1n ic2a inp inn c5 vdd ib_voc vga_offset
+XO vdd 0 o2p o2n o1p o1n ic2a inp inn c5 vdd ib_voc uns vga_offset
 CW1P o1p 0 5f
 CW1N o1n 0 5f
 CW2P o2p 0 5f

@@ -36,7 +36,7 @@ RNC5 ib_buf nc 1
 RNC6 ib_voc nc 1
 VEN en 0 {vdd}
 VTEST test 0 0
-XDCOC vdd 0 ref out en ipd ib_dcoc dcoc
+XDCOC vdd 0 ref out en ipd ib_dcoc 0 dcoc
 XTEST vdd 0 test ipd ib_test testgen
 
 .control

@@ -29,7 +29,7 @@ IB4 vdd ib4 10u
 XS1 vdd 0 inp inn o1p o1n ic1a ic2a ib1 vga_stage
 XS2 vdd 0 o1p o1n o2p o2n ic1b ic2b ib2 vga_stage
 XB vdd 0 o2p o2n bp bn ib3 outbuf
-XO vdd 0 o2p o2n o1p o1n ic2a inp inn c5 den ib4 vga_offset
+XO vdd 0 o2p o2n o1p o1n ic2a inp inn c5 den ib4 uns vga_offset
 * CODE5 and DC_EN as the chain drives them: CODE5 at VDD at code >= 32, DC_EN at VDD,
 * through 1 kohm
 VC5 c5d 0 {vdd*floor(code/32)}

@@ -1,6 +1,8 @@
 * dcoc: mean photocurrent cancellation, a gm-C integrator of INP - INN driving a degenerated sink
 * INP (REF) and INN (tia OUT) in, 1.05-1.2 V; ISINK (IPD): 10 uA sourced, 0-260 uA sunk; DC_EN in, 0/VDD
-* IB: 10 uA sourced in by the bias block; ~37 uA from VDD at tt, 10 uA of it the standing current
+* IB: 10 uA sourced in by the bias block; ~42 uA from VDD at tt, 10 uA of it the standing current
+* UNS in: vga_offset's window, high while the ~2.5 us mean of |INP - INN| > ~10 mV; it switches in
+* the acquisition gear (five more output units, integrator x6) when DC_EN is high and no hold runs
 * VC drives a source-degenerated lvt sink (~2.1 kohm): 0.17 mS at the dark 10 uA, 0.44 mS at 260 uA.
 * The integrator's tail comes from a constant-gm reference, so its gm follows a resistor, and the
 * loop's unity gain stays within 20-100 kHz from 5 to 250 uA. A standing 10 uA source lets the loop
@@ -10,7 +12,7 @@
 * Ratioed mirrors are equal unit instances: the kit's models give a narrow single finger up to
 * 2.5x the current per um of a multi-finger device of the same finger width.
 * Junction areas: ad=as=0.29*W*(nf+1)/(2*nf), pd=ps=(nf+1)*(W/nf+0.29)
-.subckt dcoc VDD VSS INP INN DC_EN ISINK IB
+.subckt dcoc VDD VSS INP INN DC_EN ISINK IB UNS
 * DC_EN INVERTER
 * Pull-down 4/0.15: its noise on ENB reaches IPD through the standing switch
 XIP ENB DC_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -162,6 +164,45 @@ XMEQN D1 HOLD D2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=3.625 as=3.6
 * (~13 nA, 1 mV a hold) stays off VC; small, for ~0.1 fC of injection
 XTGN VO RELEASE VC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTGP VO HOLD VC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ACQUISITION GEAR
+* Five more output units, each a twin of XMP1O, XMP2O, XMN3 and XMN3O, so the copy is balanced by
+* itself and adds 5x the integrator's current into VC while GEAR is high; off, VG floats and D3G
+* stays biased (no turn-on kick from an empty D3G); ~4.5 uA more from VDD at tt
+XMG1A VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG1B VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG1C VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG1D VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG1E VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG2A D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG2B D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG2C D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG2D D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG2E D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG3A D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG3B D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG3C D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG3D D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG3E D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG4A VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG4B VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG4C VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG4D VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG4E VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* GEARB = not (UNS and DC_EN and RELEASE): no gear in the overload hold or with the loop off;
+* minimum logic
+XGNP1 GEARB UNS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGNP2 GEARB DC_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGNP3 GEARB RELEASE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGNN1 GEARB UNS GX1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGNN2 GX1 DC_EN GX2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGNN3 GX2 RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* GEAR = not GEARB; minimum logic
+XGIP GEAR GEARB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGIN GEAR GEARB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Gear switch: VG onto VO, transmission gate for VC at 0.43-1.32 V; 1/0.5, ~1 fC of injection
+XGTN VG GEAR VO VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGTP VG GEARB VO VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SINK
 * Sink: lvt, Vgs <= 0.73 V at 260 uA, so VC <= 1.32 V; ~1.1 nA off (ss_hot)

@@ -22,7 +22,7 @@ Xgc VDD VSS ictrl ic1a ic2a ic1b ic2b ib_gc gain_ctrl
 * Input side
 Xtia VDD VSS IPD tia_out tia_vb tia_vc tia_vn tia
 Xref VDD VSS tia_vb tia_vc tia_vn ref tia_ref
-Xdcoc VDD VSS ref tia_out DC_EN IPD ib_dcoc dcoc
+Xdcoc VDD VSS ref tia_out DC_EN IPD ib_dcoc uns dcoc
 Xtest VDD VSS TEST_EN IPD ib_test testgen
 
 * Signal path: the TIA drives INN so that the output rises with light
@@ -32,8 +32,8 @@ Xbuf VDD VSS s2p s2n OUTP OUTN ib_buf outbuf
 
 * VGA offset loop: senses stage 2, corrects at stage 1's outputs by an input-referred share
 * (its aux tail copies stage 1's IC2); learns only at code >= 32 (CODE5) and holds while
-* stage 1's input (REF - tia OUT) is unsettled
-Xvoc VDD VSS s2p s2n s1p s1n ic2a ref tia_out CODE5 DC_EN ib_voc vga_offset
+* stage 1's input (REF - tia OUT) is unsettled; that window (uns) also gears dcoc up
+Xvoc VDD VSS s2p s2n s1p s1n ic2a ref tia_out CODE5 DC_EN ib_voc uns vga_offset
 
 * Wire loads between blocks: ~0.1 fF/um of minimum metal2 over the routes of the floorplan, fixed at every corner
 Cw_ipd IPD VSS 10f

@@ -2,9 +2,10 @@
 * outputs (1 Mohm); CORP CORN: stage 1's outputs, where a pair at 1/12 of stage 1's pair and tail
 * subtracts (VI - VR)/12 from stage 1's input at every code; IC2: stage 1's IC2 node; INP INN: stage
 * 1's inputs (2 Mohm); CODE5 DC_EN logic; IB 10 uA in. Below code 32 VI returns to VR (rest); with
-* DC_EN high it holds while |INP - INN| > ~10 mV and runs 13x faster ~3 us after CODE5 rises
+* DC_EN high it holds while |INP - INN| > ~10 mV and runs 13x faster ~3 us after CODE5 rises; UNS
+* out: that window (high while unsettled), dcoc's acquisition gear
 * Junction areas: ad=as=0.29*W*(nf+1)/(2*nf), pd=ps=(nf+1)*(W/nf+0.29)
-.subckt vga_offset VDD VSS SENP SENN CORP CORN IC2 INP INN CODE5 DC_EN IB
+.subckt vga_offset VDD VSS SENP SENN CORP CORN IC2 INP INN CODE5 DC_EN IB UNS
 
 * BIAS
 * IB diode: three 2/4 fingers at 10 uA, L 4 for matching
@@ -70,10 +71,11 @@ XCI1 VI VR sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 XCI2 VI VR sky130_fd_pr__cap_mim_m3_2 W=50 L=50 MF=1
 
 * HOLD: window on stage 1's input, |INP - INN| > n Ut ln(4/3) (8-12 mV over -40 to 85 C)
-* Filters: 2 Mohm and MIM 35 x 35 um, 2.47 pF (2.77 cap high, 2.19 cap low): ~5 us, so the
-* largest data (400 uA p-p) leaves under 2 mV of ripple
-XRFP INP FP VSS sky130_fd_pr__res_high_po W=0.35 L=2000
-XRFN INN FN VSS sky130_fd_pr__res_high_po W=0.35 L=2000
+* Filters: 1 Mohm and MIM 35 x 35 um, 2.47 pF (2.77 cap high, 2.19 cap low): ~2.5 us, so a light
+* step's window (and dcoc's gear) fires ~1.5 us on, before the sense winds VI up, and the largest
+* data (400 uA p-p) leaves a few mV of ripple
+XRFP INP FP VSS sky130_fd_pr__res_high_po W=0.35 L=1000
+XRFN INN FN VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 XCFP FP VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 XCFN FN VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 * Tails: the sense tail's twins, ~69 nA each

@@ -747,3 +747,20 @@ tia, tia_ref and dcoc with the same corner headers (marked scratch), made on 202
   to +113.9 mV over corners. It is dcoc's acquisition (+78.7 mV with the loop frozen); the hold
   keeps the loop out of it. Needs dcoc several times faster than its unity-gain rows allow
   (review F8), which is dcoc's owner's.
+- Attempt (light row): an acquisition gear in dcoc (offset_step, five corners, 2026-12-24).
+  vga_offset's window UNS brought out as a port into dcoc: with UNS, DC_EN and RELEASE (no
+  overload hold) high, five more output units (twins of XMP1O, XMP2O, XMN3, XMN3O, balanced by
+  themselves) join VO through a transmission gate, integrator x6; off, the loop is as before.
+  With the window's 5 us filter alone: offset_after_light -11.9 mV at tt (+67.3 before); REF -
+  tia OUT reached 0.2 mV 2 us after the window fired (2.7 us on, 21 mV), but the sense had
+  wound VI up 18 mV meanwhile (the output saturated, +200 mV). So the window's filter 2 -> 1
+  Mohm (~2.5 us; it fires ~1.6 us on): offset_after_light -7.32 mV at tt, -5.79 ss_hot, -5.94
+  ss_hot_rlow, -5.57 ss_cold, -7.13 ff_cold (met; +57 to +114 before), 20 us on -1.5 to -2.5
+  mV (-6.7 at tt before); the code rows moved < 0.1 mV at tt. The rest is VI's wind-up before
+  the window (a 0.5 Mohm scratch cut: -4.3 mV at tt). Other rows, tt and ss_hot_rlow, all met:
+  dcoc_loop (UNS held low there) fu 37.9/74.0/75.3 kHz tt, 30.6/66.5/67.5 ss_hot_rlow, phase
+  margin dark/250 uA 88.0/83.9 and 90.4/85.1 deg, start-up 15.6 and 17.1 us; overload
+  recovery 32.3 ns (1 mA) and 2840 ns (150 uA, 2731 before) at tt, 2.0 and 2460 ns at
+  ss_hot_rlow; overload_data no holds at codes 0 and 28 (tt and ss_hot_rlow), acquisition of
+  200 uA 2.42 us at tt (codes 0 and 63); power_up 220.7 us tt, 199.6 us ss_hot_rlow; noise_max_gain 140.3 nA tt,
+  190.3 nA ss_hot_rlow; supply_rejection 2.2-14.5 nA/mV tt, 7.7-27.0 nA/mV ss_hot_rlow.
