@@ -2,14 +2,14 @@ Design review
 =============
 
 The plan was reviewed on paper twice, before any circuit was drawn (D1 to D12) and while the
-first cut was being built (R1 to R4). The first cut was then reviewed as built (E1 to E12).
-The plan of the offset loop added after that review was reviewed on paper before the loop
-was built (V1 to V7). The chain as built was then reviewed as a whole (S1 to S15), the plans
-of its second revision on paper (P1 to P4), and the repaired offset loop's plan on paper
-before it was built (O1 to O8). The figures of the D, R, V, P and O cases are hand
-calculations on the plans, not simulations; those of the S cases come from short runs. Each table gives the failing case, its severity, the fix or the reason for
-none, and the run that covers it. The results section gives each case's rows with their
-figures from one sign-off run.
+first cut was being built (R1 to R4). The first cut was then reviewed as built (E1 to E12). The
+plan of the offset loop added after that review was reviewed on paper before the loop was built
+(V1 to V7). The chain as built was then reviewed as a whole (S1 to S15), the plans of its
+second revision on paper (P1 to P4), and the repaired offset loop's plan on paper before it was
+built (O1 to O8). The figures of the D, R, V, P and O cases are hand calculations on the plans,
+not simulations; those of the S cases come from short runs. Each table gives the failing case,
+its severity, the fix or the reason for none, and the run that covers it. The results section
+gives each case's rows with their figures from one sign-off run.
 
 First review of the plan
 ------------------------
@@ -338,10 +338,9 @@ drawn, a model that predicts the law, logic checks that can fail) and stand open
      - Medium-High
      - The loop's repair was planned and reviewed first (O1 to O8): a correction at stage
        1's input in ratio to its tail, rest below code 32, a hold on the input side, a gear
-       for ~3 us after CODE5 rises. The code steps are met; 5 us after 50 uA of light the
-       output still carries dcoc's acquisition (O8), listed as unmet in the pending list. A
-       row on the eye against a zero threshold.
-     - offset_after_code_0to63, _63to0, _20to50; offset_after_light (unmet); eye_about_zero
+       for ~3 us after CODE5 rises; dcoc runs six times faster while the same window is
+       open (O8). A row on the eye against a zero threshold.
+     - offset_after_code_0to63, _63to0, _20to50; offset_after_light; eye_about_zero
    * - S4
      - The kit's length-of-diffusion stress, which no extraction here sees, puts the loads
        +15-19 % off at code 63 and 2.35 mV of offset on stage 1's pair.
@@ -521,8 +520,11 @@ departs from the plan where the cases below say.
      - 5 us after 50 uA of light the output carries dcoc's acquisition (+78.7 mV with the
        loop frozen); no offset loop can remove it within dcoc's 20-100 kHz unity gain.
      - Medium
-     - Open: listed as unmet with its best figure; the attempts are in the design failures.
-     - offset_after_light (unmet)
+     - An acquisition gear in dcoc, outside the plan: while vga_offset's window sees the
+       input side unsettled (its filter cut to ~2.5 us), with DC_EN high and no overload
+       hold, five more output units make the integrator six times faster; in steady state it
+       is the same loop, so its unity-gain rows hold.
+     - offset_after_light; dcoc_gear_quiet_data_code0, _agc
 
 Results
 -------

@@ -251,11 +251,13 @@ from VI to VR and starts at rest with the supply.
 The benches' records start settled; the output's mean offset is read 2 us after a code step
 and 5 us after light arrives, against +/-10 mV (the offset_after rows). In a `signoff sim
 offset_step` run at tt on commit 16a72b9 (2026-12-24): -2.8 mV 2 us after code 0 to 63, 0.0 mV
-after 63 to 0, -1.3 mV after 20 to 50; 20 us after, -0.9, 0.0 and -1.2 mV. 5 us after 50 uA of
-light arrives at code 63 the output still reads +67.3 mV (-6.7 mV 20 us after): the
-mean-current loop, whose unity gain must stay at 20-100 kHz, has not yet taken the new mean,
-and the VGA at code 63 amplifies its residual. This row is unmet and listed in the pending
-list.
+after 63 to 0, -1.3 mV after 20 to 50; 20 us after, -0.9, 0.0 and -1.2 mV. When light arrives,
+the mean-current loop, whose small-signal unity gain stays at 20-100 kHz, runs six times faster
+while vga_offset's window sees the input side unsettled (REF - tia OUT beyond ~10 mV in its
+~2.5 us mean), and the offset loop holds meanwhile: 5 us after 50 uA of light arrives at code 63
+the output reads -7.3 mV at tt and -5.6 to -7.1 mV at the other corners (offset_step runs at
+commit d807447, 2026-12-24; 20 us after, -1.5 to -2.5 mV). The gear never turns on under the
+largest normal data (dcoc_gear_quiet rows).
 
 ## Supply rejection
 

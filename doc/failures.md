@@ -762,5 +762,7 @@ tia, tia_ref and dcoc with the same corner headers (marked scratch), made on 202
   margin dark/250 uA 88.0/83.9 and 90.4/85.1 deg, start-up 15.6 and 17.1 us; overload
   recovery 32.3 ns (1 mA) and 2840 ns (150 uA, 2731 before) at tt, 2.0 and 2460 ns at
   ss_hot_rlow; overload_data no holds at codes 0 and 28 (tt and ss_hot_rlow), acquisition of
-  200 uA 2.42 us at tt, 2.61 us at ss_hot_rlow (codes 0 and 63); power_up 220.7 us tt, 199.6 us ss_hot_rlow; noise_max_gain 140.3 nA tt,
-  190.3 nA ss_hot_rlow; supply_rejection 2.2-14.5 nA/mV tt, 7.7-27.0 nA/mV ss_hot_rlow.
+  200 uA 2.42 us at tt, 2.61 us at ss_hot_rlow (codes 0 and 63); power_up 220.7 us tt, 199.6 us
+  ss_hot_rlow; noise_max_gain 140.3 nA tt, 190.3 nA ss_hot_rlow; supply_rejection 2.2-14.5
+  nA/mV tt, 7.7-27.0 nA/mV ss_hot_rlow. Not run then: the window's ripple under the largest
+  data, now printed with a row that the gear stays off there (overload_data).
