@@ -12,7 +12,8 @@ Ipd 0 pd dc 0 ac 1
 .control
 * test codes, as the sequencer holds them
 compose codes values 8 20 32 40
-option reltol=1e-5
+* reltol 1e-4, as every bench: against 1e-5 the error moved -0.001 dB at tt and +0.0015 dB at
+* ss_cold (of a ~0.5 dB margin), 2026-12-24
 tran 2n 8.3u
 let vdiff = v(outp) - v(outn)
 let vread = vector(13)

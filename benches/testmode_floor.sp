@@ -9,7 +9,7 @@ ormtia test-mode floor with the test current held off
 Ipd 0 pd dc 0 ac 1
 
 .control
-option reltol=1e-5
+* reltol 1e-4, as the test-mode bench whose floor this is
 alter vsel_ten dc = 1
 tran 2n 8.3u
 let vdiff = v(outp) - v(outn)

@@ -155,6 +155,39 @@ sign-off tool and is needed: only a last line of SIGNOFF PASS is signed off. Unt
 row is built, the run ends SIGNOFF OPEN, and signoff/pending says what is still open and
 why.
 
+### CI time
+
+CI runs every bench at five corners, with the mismatch samples at tt (10 for the eye and test
+mode, 30 for the gain law, the transimpedance, the stage's operating point and the offsets),
+some 300 runs in all, on 8 cores. At 7407745 it took 66 minutes. The second revision brought
+it down without removing a row, sample, corner or fault and without easing a limit: the
+chain's decks use the KLU solver (the same figures at tt as the sparse solver; .noise keeps
+the sparse one, and two transient decks where KLU was no faster); decks that change the code
+by `alter` and solve an operating point each time go straight to gmin stepping (`option
+noopiter`: plain Newton failed at every one before), with the same figures; the eye benches
+step at 200 ps and overload_data at 200 ps and 100 ns, and the test-mode benches run at the
+common reltol of 1e-4, each figure moving by less than a tenth of its margin (the decks'
+comments give the figures); and the benches are listed longest first, so that the last runs
+to start are short. The CPU seconds of one run at tt (user and system of the whole `signoff
+sim` process, one run at a time a bench, 2026-12-24), before (commit 42bae35 with those
+changes taken out) and after (42bae35, and 42bae35 with the test-mode reltol):
+
+| bench | runs in CI | before, s | after, s |
+|---|---|---|---|
+| overload_data | 5 | 413 | 288 |
+| testmode | 15 | 176 | 121 |
+| testmode_floor | 5 | 141 | 108 |
+| model | 5 | 204 | 105 |
+| codestep | 5 | 176 | 121 |
+| power_up | 5 | 147 | 138 |
+| wander | 5 | 149 | 67 |
+| typ | 15 | 137 | 66 |
+| gainlaw | 35 | 101 | 40 |
+| dcoc_loop | 5 | 102 | 74 |
+| vga_stage_op | 35 | 21 | 17 |
+
+Over those runs, 260 core-minutes before and 155 after. @CI_TIME@
+
 ## Files
 
 | folder | contents |

@@ -286,8 +286,14 @@ peak-to-peak) at code 0 and at the AGC's code the hold never fires (overload_no_
 
 The mean-current loop sees a run of equal bits as a change of mean, and its droop closes the
 eye over the bits that follow. The eye_32bit_runs row reads the eye at the AGC's code with a
-run of 32 ones and one of 32 zeros inside the PRBS7 stream: the longest run the eye survives
-above 100 mV is stated there for 32 bits, at every corner; longer runs were not run in CI.
+run of 32 ones and one of 32 zeros inside the PRBS7 stream (50 uA mean, 80 uA peak-to-peak),
+at every corner. Longer runs were run at tt only, outside CI, as copies of that bench with the
+runs lengthened (stimulus from `python3 benches/measure.py pwl --runs N`, record lengthened to
+match; 2026-12-24, commit 42bae35): the eye height after the runs is 169 mV with runs of 64
+bits, 162 mV with 128, 145 mV with 256, 112 mV with 512 and 4 mV with 1024 bits. Against a
+zero-threshold slicer (the eye about zero) it is 165, 153, 129, 89 and -6 mV. The longest run
+the eye survives above 100 mV is thus 512 bits at tt (256 bits against a zero threshold);
+no line code is needed for PRBS7's runs of 7.
 
 ## Test mode
 
