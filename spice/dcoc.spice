@@ -3,7 +3,7 @@
 * IB: 10 uA sourced in by the bias block; ~42 uA from VDD at tt, 10 uA of it the standing current
 * UNS in: vga_offset's window, high while the ~2.5 us mean of |INP - INN| > ~10 mV; it switches in
 * the acquisition gear (five more output units, integrator x6) when DC_EN is high and no hold runs
-* VC drives a source-degenerated lvt sink (~2.1 kohm): 0.17 mS at the dark 10 uA, 0.44 mS at 260 uA.
+* VC drives a source-degenerated lvt sink (~1.85 kohm): ~0.17 mS at the dark 10 uA, ~0.48 mS at 260 uA.
 * The integrator's tail comes from a constant-gm reference, so its gm follows a resistor, and the
 * loop's unity gain stays within 20-100 kHz from 5 to 250 uA. A standing 10 uA source lets the loop
 * correct either way in the dark. An overload (REF - GN past ~0.2 V, 226-263 uA of light over the
@@ -110,11 +110,15 @@ XIFP FIRE TRIPB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 
 XIFN FIRE TRIPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * HOLD TIMING
-* Set: SN = not (FIRE and ARMED); minimum logic
+* Set: SN = not (FIRE and ARMED and DC_EN); minimum logic. With the loop off (DC_EN low) the hold
+* rests: under a lasting overload with DC_EN low it would otherwise cycle hold and forced run for
+* ever, and with no DC state the operating point failed at ss_cold (dcoc_loop, 250 uA, DC_EN low)
 XSNP1 SN FIRE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNP2 SN ARMED VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNP3 SN DC_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNN1 SN FIRE SNX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSNN2 SNX ARMED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNN2 SNX ARMED SNY VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNN3 SNY DC_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Latch: HOLD = not (SN and RELEASE), RELEASE = not (RN and HOLD)
 * RELEASE side 2/0.15: it drives the 80/0.5 PMOS equalizer
 XLAP1 HOLD SN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -167,8 +171,9 @@ XTGP VO HOLD VC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.121
 
 * ACQUISITION GEAR
 * Five more output units, each a twin of XMP1O, XMP2O, XMN3 and XMN3O, so the copy is balanced by
-* itself and adds 5x the integrator's current into VC while GEAR is high; off, VG floats and D3G
-* stays biased (no turn-on kick from an empty D3G); ~4.5 uA more from VDD at tt
+* itself and adds 5x the integrator's current into VC while GEAR is high; off, VG rests on D3G
+* through XGSN, so the copy runs on itself at the same density and D3G stays biased (no turn-on
+* kick); ~4.5 uA more from VDD at tt
 XMG1A VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG1B VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG1C VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -203,12 +208,18 @@ XGIN GEAR GEARB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.
 * Gear switch: VG onto VO, transmission gate for VC at 0.43-1.32 V; 1/0.5, ~1 fC of injection
 XGTN VG GEAR VO VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGTP VG GEARB VO VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Rest switch: VG onto D3G while GEAR is low, so VG has a state at the operating point (floating
+* between the copy's PMOS and NMOS halves, it stopped dcoc_loop's operating point at ss_cold); D3G
+* sits an NMOS Vgs above VSS (0.80 V at ss_cold), which the switch passes with its gate at VDD; 1/0.5
+XGSN VG GEARB D3G VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SINK
-* Sink: lvt, Vgs <= 0.73 V at 260 uA, so VC <= 1.32 V; ~1.1 nA off (ss_hot)
+* Sink: lvt, Vgs <= 0.73 V at 260 uA, so VC <= 1.28 V; ~1.1 nA off (ss_hot)
 XMS ISINK VC VS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2
-* RS: ~2.1 kohm (1.8-2.4), 0.47-0.62 V at 260 uA
-XRS VS VSS VSS sky130_fd_pr__res_high_po W=2 L=11.5
+* RS: ~1.85 kohm (1.6-2.1), 0.42-0.55 V at 260 uA. At 2.1 kohm VC reached ~1.32 V at 260 uA,
+* where the integrator's output PMOS (XMP1O) has ~0.39 V of Vsd at 1.71 V and leaves triode's edge:
+* the residual read 2.03 mV at ss_hot; shorter RS raises the loop's gm, 91 kHz at 250 uA (ff_cold)
+XRS VS VSS VSS sky130_fd_pr__res_high_po W=2 L=10
 
 * STANDING SOURCE
 * Filter: ~1 Mohm, corner ~37 kHz, bias noise kept out of IPD

@@ -167,8 +167,8 @@ by `alter` and solve an operating point each time go straight to gmin stepping (
 noopiter`: plain Newton failed at every one before), with the same figures; the eye benches
 step at 200 ps and overload_data at 200 ps and 100 ns, and the test-mode benches run at the
 common reltol of 1e-4, each figure moving by less than a tenth of its margin (the decks'
-comments give the figures); and the benches are listed longest first, so that the last runs
-to start are short. The CPU seconds of one run at tt (user and system of the whole `signoff
+comments give the figures); and since signoff starts the benches that only project rows judge
+in the order of their first row, those rows list the longest benches first. The CPU seconds of one run at tt (user and system of the whole `signoff
 sim` process, one run at a time a bench, 2026-12-24), before (commit 42bae35 with those
 changes taken out) and after (42bae35, and 42bae35 with the test-mode reltol):
 

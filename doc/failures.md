@@ -766,3 +766,24 @@ tia, tia_ref and dcoc with the same corner headers (marked scratch), made on 202
   ss_hot_rlow; noise_max_gain 140.3 nA tt, 190.3 nA ss_hot_rlow; supply_rejection 2.2-14.5
   nA/mV tt, 7.7-27.0 nA/mV ss_hot_rlow. Not run then: the window's ripple under the largest
   data, now printed with a row that the gear stays off there (overload_data).
+- The gear's copy, off, left VG floating between its PMOS and NMOS halves: in the CI run of
+  27b0352 (2026-12-24) dcoc_loop's operating point at ss_cold failed (gmin and source stepping)
+  and its transient ran to signoff's 30 minutes, voiding the twelve dcoc_loop rows there; every
+  other row held at every corner (bar the two mismatch rows of the pending list). Fix: a switch
+  (1/0.5) rests VG on D3G while GEAR is low, so the copy runs on itself; the operating point
+  then converges at ss_cold (scratch copy of that run).
+- dcoc_residual_260ua read 2.031 mV at ss_hot (limit +/-2; 1.569 mV at 250 uA) in the CI run of
+  27b0352 and again after the rest switch (`signoff sim dcoc_loop`, 2026-12-24). Cause: with RS at
+  ~2.1 kohm, VC reaches ~1.32 V at 260 uA, leaving the integrator's output PMOS ~0.39 V of Vsd at
+  1.71 V, so its output conductance takes a share of the loop's gain. Fix: RS L 11.5 -> 10 um
+  (~1.85 kohm), VC 0.05-0.07 V lower: 1.03 mV at ss_hot, 0.63 mV at ff_cold (scratch copies of
+  those runs); the loop's gm rises, 91.4 kHz at 250 uA at ff_cold (limit 100). L 9 read 0.73 mV
+  but 99.0 kHz at ff_cold, too near the row.
+- With RS at 1.85 kohm dcoc_loop's operating point failed at ss_cold again (gmin and source
+  stepping, 2026-12-24); with the instances under DC_EN low and light taken out (scratch, op only)
+  it converged. Cause: with the loop off and 250 uA of light the trigger fires, and the
+  non-retriggerable hold cycles hold and forced run for ever, a state with no DC solution that
+  Newton found only by chance. Fix: the hold's set gate takes DC_EN as a third input, so with the
+  loop off the hold rests. dcoc_loop then converges at all five corners (residual at 260 uA 0.38-
+  1.03 mV, start-up 14-20 us, 250 uA start-up 13-23 us), overload at tt unchanged to 0.2 ns but
+  the 150 uA pulse (2873 ns), power_up at ss_cold 267 us.
