@@ -312,15 +312,16 @@ chain's input-referred noise current (141 nA at tt in the same CI run).
 
 ## Overload
 
-An overload of the input (REF - GN past ~0.2 V, 226-263 uA of light over the corners, above
-the ones of the largest normal data at 200 uA) holds the mean-current loop's integrator for
-1.3-1.6 us, then forces it to run for 5.5-7 us before the hold may fire again, so a lasting
-overload cannot stop acquisition; with DC_EN low the hold rests. The overload rows read, at code 63 in the dark, the time
-from a pulse's end until the output stays within 10 mV: in the CI run of 5bf4e5c, under 40 ns after
-1 mA and after 500 uA for 100 ns, under 30 ns after 300 uA for 100 ns, under 1 ns after 300 uA
-for 1 us, and 2.5-3.3 us after 150 uA, which lies inside the data's range and is worked off by
-the loop (limit 4 us). Under the largest normal data (250 uA mean, 400 uA
-peak-to-peak) at code 0 and at the AGC's code the hold never fires (overload_no_hold rows).
+An overload of the input (REF - GN past ~0.2 V, 226-263 uA of light over the corners, above the
+ones of the largest normal data at 200 uA) holds the mean-current loop's integrator for 1.3-1.6
+us, then forces it to run for 5.5-7 us before the hold may fire again, so a lasting overload
+cannot stop acquisition; with DC_EN low the hold rests. The overload rows read, at code 63 in
+the dark, the time from a pulse's end until the output stays within 10 mV: in the CI run of
+5bf4e5c, under 40 ns after 1 mA and after 500 uA for 100 ns, under 30 ns after 300 uA for 100
+ns, under 1 ns after 300 uA for 1 us, and 2.5-3.3 us after 150 uA, which lies inside the data's
+range and is worked off by the loop (limit 4 us). Under the largest normal data (250 uA mean,
+400 uA peak-to-peak) at code 0 and at the AGC's code the hold never fires (overload_no_hold
+rows).
 
 ## Long runs
 
