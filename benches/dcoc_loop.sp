@@ -7,7 +7,9 @@ dcoc: mean-current loop with the tia and tia_ref
 * (top of the trip-point window) and INN 0.2 V above INP, so the integrator holds the sink off
 * and only the standing source flows
 * dcoc's UNS (the gear, from vga_offset's window in the chain) is held low: the rows here are the
-* steady-state loop; the chain benches (offset_step, power_up, overload) run the gear
+* steady-state loop; the chain benches (offset_step, power_up, overload) run the gear. Copy J,
+* 250 uA with the gear held on, gives the loop gain while it acquires: pm_gear_250u_deg and
+* fu_gear_250u_khz (|T| = 1)
 * Figures: fu_5u_khz, fu_200u_khz, fu_250u_khz (f_u = 1/(2 pi tau) from the 63 % point of the
 * net current), resid_5u_mv, resid_200u_mv, resid_250u_mv, resid_260u_mv, resid_dark_mv (REF - OUT settled:
 * the loop's input offset), tsettle_us, tsettle_250u_us (C, H: net current within 1 % of its
@@ -25,8 +27,9 @@ dcoc: mean-current loop with the tia and tia_ref
 
 VDD vdd 0 {vdd}
 
-* each copy has its own tia_ref: a shared REF carried one copy's step into the others
-.subckt chain vdd ref en pdn out sk ipd
+* each copy has its own tia_ref: a shared REF carried one copy's step into the others; UNS is
+* dcoc's gear input (0 but in copy J)
+.subckt chain vdd ref en pdn out sk ipd uns
 XREF vdd 0 vb vc vn ref tia_ref
 CLR ref 0 35f
 CPD pdn 0 0.5p
@@ -36,7 +39,7 @@ XTIA vdd 0 ipd out vb vc vn tia
 CLO out 0 35f
 * loop-gain probe: 0 V in tran, 1 V AC between tia OUT and dcoc INN
 VINJ inn out dc 0 ac 1
-XDC vdd 0 ref inn en sk ib 0 dcoc
+XDC vdd 0 ref inn en sk ib uns dcoc
 IB vdd ib 10u
 .ends
 
@@ -49,21 +52,23 @@ VENC enc 0 pwl(0 0 5u 0 5.002u {vdd})
 RENC enc encs 100
 
 VMSA ipda ska 0
-XA vdd refa enh pda outa ska ipda chain
+XA vdd refa enh pda outa ska ipda 0 chain
 VMSB ipdb skb 0
-XB vdd refb enh pdb outb skb ipdb chain
+XB vdd refb enh pdb outb skb ipdb 0 chain
 VMSC ipdc skc 0
-XC vdd refc encs pdc outc skc ipdc chain
+XC vdd refc encs pdc outc skc ipdc 0 chain
 VMSH ipdh skh 0
-XH vdd refh encs pdh outh skh ipdh chain
+XH vdd refh encs pdh outh skh ipdh 0 chain
 VMSD ipdd skd 0
-XD vdd refd enl pdd outd skd ipdd chain
+XD vdd refd enl pdd outd skd ipdd 0 chain
 VMSE ipde ske 0
-XE vdd refe enh pde oute ske ipde chain
+XE vdd refe enh pde oute ske ipde 0 chain
 VMSG ipdg skg 0
-XG vdd refg enh pdg outg skg ipdg chain
+XG vdd refg enh pdg outg skg ipdg 0 chain
 VMSI ipdi ski 0
-XI vdd refi enh pdi outi ski ipdi chain
+XI vdd refi enh pdi outi ski ipdi 0 chain
+VMSJ ipdj skj 0
+XJ vdd refj enh pdj outj skj ipdj vdd chain
 .param stepa=0.25u stepb=10u stepg=12.5u
 IPA 0 pda pwl(0 5u 20u 5u 20.05u {5u+stepa})
 IPB 0 pdb pwl(0 200u 20u 200u 20.05u {200u+stepb})
@@ -73,6 +78,7 @@ IPH 0 pdh dc 250u
 IPD 0 pdd dc 50u
 IPE 0 pde dc 0
 IPI 0 pdi dc 260u
+IPJ 0 pdj dc 250u
 
 * standing current alone: the sink driven off
 XF vdd 0 inpf innf enh skf ibf 0 dcoc
@@ -84,6 +90,7 @@ VSKF skf 0 1.2
 .control
 save v(refa) v(refb) v(refe) v(refg) v(refi) v(outi) v(outa) v(outb) v(outc) v(outd) v(oute) v(outg)
 + i(vmsa) i(vmsb) i(vmsc) i(vmsd) i(vmse) i(vmsg) i(vmsh) i(vskf) v(xe.inn) v(xa.inn) v(xb.inn) v(xg.inn)
++ v(outj) v(xj.inn)
 tran 20n 120u
 let isa = i(vmsa)
 let isb = i(vmsb)
@@ -150,26 +157,33 @@ let tld = -v(oute)/v(xe.inn)
 let tla = -v(outa)/v(xa.inn)
 let tlb = -v(outb)/v(xb.inn)
 let tlg = -v(outg)/v(xg.inn)
+let tlj = -v(outj)/v(xj.inn)
 let mtd = abs(tld)
 let mta = abs(tla)
 let mtb = abs(tlb)
 let mtg = abs(tlg)
+let mtj = abs(tlj)
 let ptd = 180/pi*cph(tld)
 let pta = 180/pi*cph(tla)
 let ptb = 180/pi*cph(tlb)
 let ptg = 180/pi*cph(tlg)
+let ptj = 180/pi*cph(tlj)
 meas ac fud when mtd=1 fall=1
 meas ac fua when mta=1 fall=1
 meas ac fub when mtb=1 fall=1
 meas ac fug when mtg=1 fall=1
+meas ac fuj when mtj=1 fall=1
 meas ac phd find ptd at=fud
 meas ac pha find pta at=fua
 meas ac phb find ptb at=fub
 meas ac phg find ptg at=fug
+meas ac phj find ptj at=fuj
 let pm_dark_deg = 180 + phd
 let pm_5u_deg = 180 + pha
 let pm_200u_deg = 180 + phb
 let pm_250u_deg = 180 + phg
+let pm_gear_250u_deg = 180 + phj
+let fu_gear_250u_khz = fuj/1000
 let sd = db(1/abs(1+tld))
 meas ac sdmax max sd from=1e3 to=1e6
 meas ac t1m_dark find mtd at=1e6
@@ -177,6 +191,8 @@ echo "pm_dark_deg = $&pm_dark_deg"
 echo "pm_5u_deg = $&pm_5u_deg"
 echo "pm_200u_deg = $&pm_200u_deg"
 echo "pm_250u_deg = $&pm_250u_deg"
+echo "pm_gear_250u_deg = $&pm_gear_250u_deg"
+echo "fu_gear_250u_khz = $&fu_gear_250u_khz"
 echo "speak_dark_db = $&sdmax"
 echo "t1m_dark = $&t1m_dark"
 .endc

@@ -1,9 +1,11 @@
 ormtia output offset after code and light steps
-* Dark, DC_EN = 1, each record settled from the operating point. Four records of 30.2 us, one
+* Dark, DC_EN = 1, each record settled from the operating point. Seven records of 30.2 us, one
 * parse (alter of the sources): code 0 to 63, 63 to 0 and 20 to 50 at 10 us (all six bits together
-* through the chain's 1 kohm inputs, 100 ps edges), then 50 uA of light arriving at code 63 at
-* 10 us (1 ns edge). Figures: OUTP - OUTN averaged over 200 ns centred 2 us after each code step
-* and 5 us after the light (offset_2us_mv_*, offset_5us_mv_light), and 20 us after each step
+* through the chain's 1 kohm inputs, 100 ps edges); then at 10 us (1 ns edges) 50 uA of light
+* arriving at code 63, the same 50 uA leaving (settled at 50 uA), 10 uA arriving at code 63 (8.6 mV
+* at the tia, inside vga_offset's window) and 250 uA arriving at code 28 (the AGC's code for the
+* largest light). Figures: OUTP - OUTN averaged over 200 ns centred 2 us after each code step and
+* 5 us after each light step (offset_2us_mv_*, offset_5us_mv_light*), and 20 us after each step
 * (offset_20us_mv_*); offset_0_mv_* is the same mean just before the step (the settled state).
 .param test_en=0 dc_en=1
 .include ../spice/ormtia_afe.spice
@@ -95,6 +97,54 @@ meas tran m20d avg vd from=29.9u to=30.1u
 let o0 = 1000*m0d
 let o5 = 1000*m5d
 let o20 = 1000*m20d
+set r4a = "$&o0"
+set r4b = "$&o5"
+set r4c = "$&o20"
+* 50 uA of light leaving at code 63 (settled at 50 uA)
+alter @ipd[pwl] = [ 0 50u 10u 50u 10.001u 0 ]
+tran 10n 30.2u 0 50n
+let vd = v(outp) - v(outn)
+meas tran m0e avg vd from=9.8u to=9.99u
+meas tran m5e avg vd from=14.9u to=15.1u
+meas tran m20e avg vd from=29.9u to=30.1u
+let o0e = 1000*m0e
+let o5e = 1000*m5e
+let o20e = 1000*m20e
+set rea = "$&o0e"
+set reb = "$&o5e"
+set rec = "$&o20e"
+* 10 uA of light arriving at code 63: 8.6 mV at the tia, inside the window
+alter @ipd[pwl] = [ 0 0 10u 0 10.001u 10u ]
+tran 10n 30.2u 0 50n
+let vd = v(outp) - v(outn)
+meas tran m0f avg vd from=9.8u to=9.99u
+meas tran m5f avg vd from=14.9u to=15.1u
+meas tran m20f avg vd from=29.9u to=30.1u
+let o0f = 1000*m0f
+let o5f = 1000*m5f
+let o20f = 1000*m20f
+set rfa = "$&o0f"
+set rfb = "$&o5f"
+set rfc = "$&o20f"
+* 250 uA of light arriving at code 28, the AGC code for the largest light
+alter @vb0[pwl] = [ 0 0 10u 0 10.0001u 0 ]
+alter @vb1[pwl] = [ 0 0 10u 0 10.0001u 0 ]
+alter @vb2[pwl] = [ 0 1 10u 1 10.0001u 1 ]
+alter @vb3[pwl] = [ 0 1 10u 1 10.0001u 1 ]
+alter @vb4[pwl] = [ 0 1 10u 1 10.0001u 1 ]
+alter @vb5[pwl] = [ 0 0 10u 0 10.0001u 0 ]
+alter @ipd[pwl] = [ 0 0 10u 0 10.001u 250u ]
+tran 10n 30.2u 0 50n
+let vd = v(outp) - v(outn)
+meas tran m0g avg vd from=9.8u to=9.99u
+meas tran m5g avg vd from=14.9u to=15.1u
+meas tran m20g avg vd from=29.9u to=30.1u
+let o0g = 1000*m0g
+let o5g = 1000*m5g
+let o20g = 1000*m20g
+set rga = "$&o0g"
+set rgb = "$&o5g"
+set rgc = "$&o20g"
 echo "offset_0_mv_0to63 = $r1a"
 echo "offset_2us_mv_0to63 = $r1b"
 echo "offset_20us_mv_0to63 = $r1c"
@@ -104,8 +154,17 @@ echo "offset_20us_mv_63to0 = $r2c"
 echo "offset_0_mv_20to50 = $r3a"
 echo "offset_2us_mv_20to50 = $r3b"
 echo "offset_20us_mv_20to50 = $r3c"
-echo "offset_0_mv_light = $&o0"
-echo "offset_5us_mv_light = $&o5"
-echo "offset_20us_mv_light = $&o20"
+echo "offset_0_mv_light = $r4a"
+echo "offset_5us_mv_light = $r4b"
+echo "offset_20us_mv_light = $r4c"
+echo "offset_0_mv_light_off = $rea"
+echo "offset_5us_mv_light_off = $reb"
+echo "offset_20us_mv_light_off = $rec"
+echo "offset_0_mv_light_10u = $rfa"
+echo "offset_5us_mv_light_10u = $rfb"
+echo "offset_20us_mv_light_10u = $rfc"
+echo "offset_0_mv_light_250u = $rga"
+echo "offset_5us_mv_light_250u = $rgb"
+echo "offset_20us_mv_light_250u = $rgc"
 .endc
 .end

@@ -3,7 +3,7 @@
 * IB: 10 uA sourced in by the bias block; ~42 uA from VDD at tt, 10 uA of it the standing current
 * UNS in: vga_offset's window, high while the ~2.5 us mean of |INP - INN| > ~10 mV; it switches in
 * the acquisition gear (five more output units, integrator x6) when DC_EN is high and no hold runs
-* VC drives a source-degenerated lvt sink (~1.85 kohm): ~0.17 mS at the dark 10 uA, ~0.48 mS at 260 uA.
+* VC drives a source-degenerated lvt sink (~2.0 kohm): ~0.17 mS at the dark 10 uA, ~0.45 mS at 260 uA.
 * The integrator's tail comes from a constant-gm reference, so its gm follows a resistor, and the
 * loop's unity gain stays within 20-100 kHz from 5 to 250 uA. A standing 10 uA source lets the loop
 * correct either way in the dark. An overload (REF - GN past ~0.2 V, 226-263 uA of light over the
@@ -170,30 +170,32 @@ XTGN VO RELEASE VC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.
 XTGP VO HOLD VC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ACQUISITION GEAR
-* Five more output units, each a twin of XMP1O, XMP2O, XMN3 and XMN3O, so the copy is balanced by
-* itself and adds 5x the integrator's current into VC while GEAR is high; off, VG rests on D3G
-* through XGSN, so the copy runs on itself at the same density and D3G stays biased (no turn-on
-* kick); ~4.5 uA more from VDD at tt
-XMG1A VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMG1B VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMG1C VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMG1D VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMG1E VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMG2A D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMG2B D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMG2C D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMG2D D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMG2E D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMG3A D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG3B D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG3C D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG3D D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG3E D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG4A VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG4B VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG4C VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG4D VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG4E VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Five more output units, each a copy of XMP1O, XMP2O, XMN3 and XMN3O at the same W/L and a
+* quarter of the area, so the copy is balanced by itself and adds ~5x the integrator's current
+* into VC while GEAR is high. At full size they doubled the capacitance on D1 and D2, and the
+* geared loop had 51-55 deg of phase margin (dcoc_loop, copy J); their mismatch only acts while
+* the gear runs; off, VG rests on D3G through XGSN, so the copy runs on itself at the same density
+* and D3G stays biased (no turn-on kick); ~4.5 uA more from VDD at tt
+XMG1A VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG1B VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG1C VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG1D VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG1E VG D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG2A D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG2B D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG2C D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG2D D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG2E D3G D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG3A D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG3B D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG3C D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG3D D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG3E D3G D3G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG4A VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG4B VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG4C VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG4D VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG4E VG D3G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * GEARB = not (UNS and DC_EN and RELEASE): no gear in the overload hold or with the loop off;
 * minimum logic
 XGNP1 GEARB UNS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -214,12 +216,12 @@ XGTP VG GEARB VO VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2
 XGSN VG GEARB D3G VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SINK
-* Sink: lvt, Vgs <= 0.73 V at 260 uA, so VC <= 1.28 V; ~1.1 nA off (ss_hot)
+* Sink: lvt, Vgs <= 0.73 V at 260 uA, so VC <= 1.30 V; ~1.1 nA off (ss_hot)
 XMS ISINK VC VS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2
-* RS: ~1.85 kohm (1.6-2.1), 0.42-0.55 V at 260 uA. At 2.1 kohm VC reached ~1.32 V at 260 uA,
-* where the integrator's output PMOS (XMP1O) has ~0.39 V of Vsd at 1.71 V and leaves triode's edge:
-* the residual read 2.03 mV at ss_hot; shorter RS raises the loop's gm, 91 kHz at 250 uA (ff_cold)
-XRS VS VSS VSS sky130_fd_pr__res_high_po W=2 L=10
+* RS: ~2.0 kohm (1.7-2.3), 0.44-0.60 V at 260 uA. At 2.1 kohm VC reached ~1.32 V at 260 uA, where
+* the integrator's output PMOS (XMP1O) has ~0.39 V of Vsd at 1.71 V: the residual read 2.03 mV at
+* ss_hot. At 1.85 kohm the loop's unity gain read 104 kHz at the ss_rclow crossing (limit 100)
+XRS VS VSS VSS sky130_fd_pr__res_high_po W=2 L=11
 
 * STANDING SOURCE
 * Filter: ~1 Mohm, corner ~37 kHz, bias noise kept out of IPD

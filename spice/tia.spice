@@ -54,9 +54,11 @@ XRFN VNR VN VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 XCN VSS VN VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=20 nf=4 ad=21.8 as=21.8 pd=151 ps=151
 * Rf: 1.0 kohm with its head at tt (0.85-1.14 kohm), sets Z 862 ohm at tt (58.7 dBohm)
 XRF IN OUT VSS sky130_fd_pr__res_high_po W=2 L=4.9
-* Cf: MIM 6.5 x 6.5 um, 88 fF at tt (76-101 fF over the corners); damps the loop that the
-* cascode's high output resistance left with ~1 dB of peaking
-XCF IN OUT sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5 MF=1
+* Cf: MIM 8.5 x 8.5 um, ~151 fF at tt (~131-174 fF over the corners); damps the loop that the
+* cascode's high output resistance leaves underdamped. At 6.5 x 6.5 um (88 fF) the peaking read
+* 1.37 dB at the ff_hot_vlow crossing; now at most 0.45 dB at the crossings, the tia's bandwidth
+* 0.88-1.22 GHz there
+XCF IN OUT sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1
 * wire load, fixed at every corner
 CWI IN VSS 5f
 CWO OUT VSS 5f

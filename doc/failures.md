@@ -787,3 +787,21 @@ tia, tia_ref and dcoc with the same corner headers (marked scratch), made on 202
   loop off the hold rests. dcoc_loop then converges at all five corners (residual at 260 uA 0.38-
   1.03 mV, start-up 14-20 us, 250 uA start-up 13-23 us), overload at tt unchanged to 0.2 ns but
   the 150 uA pulse (2873 ns), power_up at ss_cold 267 us.
+- The crossings (`signoff sim benches/crossings.toml`, the blocks' shortest benches at the five
+  crossings, 2026-12-24) on that circuit: dcoc_unity_gain_200ua and _250ua read 101.6 and 103.7
+  kHz at ss_rclow (limit 100), the 1.85 kohm RS's price. Fix: RS L 11 um (~2.0 kohm): 94.2 and
+  96.6 kHz there, residual at 260 uA 1.58 mV at ss_hot (scratch copies of those runs). The same
+  run read tia_peaking 1.37 dB at ff_hot_vlow (limit 1): Cf 6.5 -> 8.5 um square (88 -> ~151 fF)
+  gives 0.45 dB there and at most 0.52 dB at the other crossings (scratch tia_ac copies).
+- The geared loop, with a row now (dcoc_loop copy J, 250 uA, gear held on): 54.9 deg of phase
+  margin at tt and 50.9 at ff_cold (limit 60) with full-size gear units, which doubled the
+  capacitance on the pair's mirror diodes D1 and D2 (the loop's second pole). Fix: the gear units
+  at the same W/L and a quarter of the area (PMOS 2/8, NMOS 1/10): 65.0-73.4 deg over the corners
+  at 356-528 kHz. At 1/16 of the area (1/4, 0.5/5) 68.9 deg at ff_cold, but narrow devices.
+- 10 uA of light arriving at code 63 (offset_after_light_10ua, a record added so that the loop is
+  judged at a small step as well as at 50 uA): +13.3 mV at tt, +29.0 ss_hot, +19.0 ss_hot_rlow,
+  +19.7 ss_cold, +5.9 ff_cold 5 us on (limit +/-10); -5.5 to -8.8 mV 20 us on. Cause: 8.6 mV at the
+  tia is under vga_offset's window (~10 mV, which must stay above the largest data's 3.7-5.7 mV of
+  ripple), so the gear does not fire, and the linear loop at 10 uA (fu ~35-50 kHz, tau 3-5 us)
+  leaves more than the ~1.2 uA that code 63 turns into 10 mV. Not yet attempted; listed as unmet.
+  Light leaving (50 uA to dark) reads 1.3-3.2 mV and 250 uA arriving at code 28 under 0.4 mV.
