@@ -188,11 +188,10 @@ changes taken out) and after (42bae35, and 42bae35 with the test-mode reltol):
 | dcoc_loop | 5 | 102 | 74 |
 | vga_stage_op | 35 | 21 | 17 |
 
-Over those runs, 260 core-minutes before and 155 after. The whole `.ci/run` on a clean clone of
-5bf4e5c (empty HOME, 8 cores, 2026-12-24) took 23.1 minutes (1385 s), with SIGNOFF OPEN on the
-chain (its two listed mismatch rows) and SIGNOFF PASS on vga_stage and gain_ctrl. The run
-before it, on 27b0352, took 28.7 minutes, one dcoc_loop run at ss_cold having hung to its time-
-out (failure notes, VGA offset loop after code and light steps).
+Over those runs, 260 core-minutes before and 155 after. The whole `.ci/run` on a clean clone of d9f430c (empty HOME, 8 cores,
+2026-12-24) took 29.5 minutes (1767 s), with SIGNOFF OPEN on the chain (its three listed rows)
+and SIGNOFF PASS on vga_stage and gain_ctrl. That of 5bf4e5c, before the rows of light leaving,
+of 10 uA and 250 uA of light and of the geared loop's margin, took 23.1 minutes.
 
 ## Files
 

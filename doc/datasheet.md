@@ -291,7 +291,11 @@ tt. When light arrives, the mean-current loop, whose small-signal unity gain sta
 runs six times faster while vga_offset's window sees the input side unsettled (REF - tia OUT
 beyond ~10 mV in its ~2.5 us mean), and the offset loop holds meanwhile: 5 us after 50 uA of light
 arrives at code 63 the output reads -7.5 mV at tt and -5.8 to -7.3 mV at the other corners (-1.6 to
--2.6 mV 20 us after). The gear never turned on under the largest normal data, whose ripple on the
+-2.6 mV 20 us after). In the CI run of d9f430c (gear units at a quarter of their area, RS 2.0 kohm,
+Cf ~151 fF) it read -6.2 to -8.0 mV; 50 uA leaving read -4.1 to +3.0 mV and 250 uA arriving at
+code 28 under 0.7 mV. 10 uA arriving at code 63 (8.6 mV at the tia, under the window) reads +7.2
+to +30.4 mV, over the +/-10 mV row, and is listed as unmet: the linear loop alone is too slow
+for it at code 63. The gear never turned on under the largest normal data, whose ripple on the
 window's filters reached 3.7-5.7 mV against the window's least threshold of 8 mV (the
 dcoc_gear_quiet and gear_window_ripple rows).
 
