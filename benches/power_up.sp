@@ -6,7 +6,8 @@ ormtia power-up: the chain from a supply ramp
 * Then code 32 with a 2 us ramp (the review's E8 case): settle32_us, the same to within 2 mV of its
 * value at 800 us (the VGA offset loop is slow at code 32). resid_mv, resid32_mv: REF - tia OUT at
 * the end (the mean-current loop's settled input offset, near 0 when the loop is alive); drift_mv,
-* drift32_mv: OUTP - OUTN at the end less 50 us before.
+* drift32_mv: OUTP - OUTN at the end less 50 us before. uns_end: vga_offset's window UNS over VDD at
+* the end of the code-63 run (settled dark: the window must have closed).
 .param code=63 tr=1u
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
@@ -43,7 +44,7 @@ Clp outp 0 200f
 Cln outn 0 200f
 
 .control
-save v(outp) v(outn) v(xafe.ref) v(xafe.tia_out)
+save v(outp) v(outn) v(xafe.ref) v(xafe.tia_out) v(xafe.uns) v(vdd)
 tran 20n 300u 0 50n uic
 let vd = v(outp) - v(outn)
 meas tran vfin find vd at=300u
@@ -63,10 +64,14 @@ meas tran ref1 find v(xafe.ref) at=300u
 meas tran out1 find v(xafe.tia_out) at=300u
 let resid_mv = (ref1 - out1)*1000
 let drift_mv = (vfin - v250)*1000
+meas tran uns1 find v(xafe.uns) at=300u
+meas tran vdd1 find v(vdd) at=300u
+let uns_end = uns1/vdd1
 echo "settle_us = $&settle_us"
 echo "overshoot_mv = $&overshoot_mv"
 echo "resid_mv = $&resid_mv"
 echo "drift_mv = $&drift_mv"
+echo "uns_end = $&uns_end"
 alterparam code = 32
 alterparam tr = 2u
 reset

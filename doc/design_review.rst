@@ -299,7 +299,7 @@ Review of the built chain
 
 The chain as built at commit 7407745, with every row of the specification met at five corners,
 was reviewed as a whole (S1 to S15), each fault confirmed by a short run of one bench at one
-corner (the review's figures are those runs'). S4 to S10 are the next revision's (matching as
+corner (the review's figures are those runs'). S16 was found later, at a fast and hot corner. S4 to S10 are the next revision's (matching as
 drawn, a model that predicts the law, logic checks that can fail) and stand open here.
 
 .. list-table::
@@ -414,6 +414,12 @@ drawn, a model that predicts the law, logic checks that can fail) and stand open
      - Low
      - The datasheet's three parts written; the model's part is S5's.
      - iref_pin_voltage; the datasheet's output common-mode table
+   * - S16
+     - ff, 85 C: the window's idle lvt pull-ups outleak their 69 nA pull-down, so UNS stays
+       high in the dark and gears dcoc for good.
+     - Medium
+     - Pull-ups lvt 0.42/4, comparator tails x4; a sixth corner, ff_hot_rclow.
+     - window_quiet rows; noise_max_gain_5ua
 
 Review of the second revision's plan
 ------------------------------------

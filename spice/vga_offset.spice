@@ -70,7 +70,7 @@ XMPO VI D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 nf=1 ad=0.29 as=0.29 pd=
 XCI1 VI VR sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 XCI2 VI VR sky130_fd_pr__cap_mim_m3_2 W=50 L=50 MF=1
 
-* HOLD: window on stage 1's input, |INP - INN| > n Ut ln(4/3) (8-12 mV over -40 to 85 C)
+* HOLD: window on stage 1's input, |INP - INN| > ~n Ut ln(4/3) (8.4-11.2 mV over the corners)
 * Filters: 1 Mohm and MIM 35 x 35 um, 2.47 pF (2.77 cap high, 2.19 cap low): ~2.5 us, so a light
 * step's window (and dcoc's gear) fires ~1.5 us on, before the sense winds VI up, and the largest
 * data (400 uA p-p) leaves a few mV of ripple
@@ -78,27 +78,32 @@ XRFP INP FP VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 XRFN INN FN VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 XCFP FP VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 XCFN FN VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
-* Tails: the sense tail's twins, ~69 nA each
-XMU1 U1 IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=16 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMU2 U2 IB U1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=16 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMU3 UT IB U2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=16 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMD1 D1B IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=16 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMD2 D2B IB D1B VSS sky130_fd_pr__nfet_01v8 W=0.5 L=16 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMD3 DT IB D2B VSS sky130_fd_pr__nfet_01v8 W=0.5 L=16 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Tails: four times the sense tail, ~0.28 uA each, so OU and OD slew far enough for pull-ups
+* that leak little and still trip 1.3-2.0 us after a 40 mV step at the input, as light brings
+XMU1 U1 IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU2 U2 IB U1 VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU3 UT IB U2 VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD1 D1B IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD2 D2B IB D1B VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3 DT IB D2B VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Pairs: three 4/4 fingers against four, weak inversion, so they balance at n Ut ln(4/3);
-* ~1 mV sigma with the mirror. OU falls when FP - FN passes the threshold, OD when FN - FP does
+* the trip has ~1.6 mV sigma over mismatch at tt (4.7 mV the least of 30 samples). OU falls
+* when FP - FN passes the threshold, OD when FN - FP does
 XMUA OU FP UT VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=4 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMUB UM FN UT VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
 XMDA OD FN DT VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=4 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMDB DM FP DT VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
-* Mirrors: lvt 1/20, Vov ~0.15 V, so their mismatch adds ~0.6 mV sigma
-XPUD UM UM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUO OU UM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDD DM DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDO OD DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Either comparator low pulls UNS to VDD (wired OR); lvt 1/1, off at OU, OD ~VDD
-XPCU UNS OU VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPCD UNS OD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Mirrors: lvt 2/20, long for matching; idle, the output carries three quarters of the
+* diode's current in triode, ~0.17 V under VDD
+XPUD UM UM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUO OU UM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDD DM DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDO OD DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Either comparator low pulls UNS to VDD (wired OR). lvt 0.42/4: with OU and OD idle the two
+* leak 7.6-12.7 nA over 20 mismatch samples at ff, 85 C, against the 69 nA pull-down; a pair
+* of lvt 1/1 leaks ~94 nA there
+XPCU UNS OU VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPCD UNS OD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * UNS pull-down: the sense tail's twin
 XMN1 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=16 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMN2 N2 IB N1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=16 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58

@@ -119,7 +119,7 @@ code, the eye height and width, the output swing and offset); it writes the eye 
 build/typ_eye_tt.svg and the bench's whole output to build/typ_tt.log. `make gainlaw
 CODES=0:63` writes gain against code to build/gainlaw_tt.csv and prints the worst deviation from the fitted line.
 `make testmode` raises TEST and prints each of the twelve half-step readings. Add
-`CORNER=ss_hot` (or ss_hot_rlow, ss_cold, ff_cold) to run another corner.
+`CORNER=ss_hot` (or ss_hot_rlow, ss_cold, ff_cold, ff_hot_rclow) to run another corner.
 
 The Verilog-A model (model/ormtia.va) has the chain's ports, so a bench can include
 model/ormtia_afe.spice in place of spice/ormtia_afe.spice. `make model` compiles it with
@@ -135,8 +135,8 @@ timing, DRC, LVS and antenna figures.
 `make layout` draws the core (vga_stage and gain_ctrl, Magic scripts in layout/) into
 build/layout. `make extract` runs DRC and LVS on it and prints the core's rows (vga_stage_ac,
 gain_ctrl_k, ac_max, gainlaw) from the schematic and from the extracted netlist side by side,
-at CORNER. `make crossings` runs each block's shortest bench at the corner crossings that the
-sign-off corners leave out (once, outside CI). `make mismatch` runs the mismatch benches
+at CORNER. `make crossings` runs each block's shortest bench, and the chain's ac_max and
+noise benches, at the corner crossings that the sign-off corners leave out (once, outside CI). `make mismatch` runs the mismatch benches
 (typ, testmode, gainlaw, vga_stage_op, ac_max) over 30 samples at tt, where CI runs 10 for
 the eye and test-mode rows. `make fingers` writes the schematic-only blocks with each
 multi-finger device split into its fingers, as Magic extracts a drawn device, and runs their
@@ -159,9 +159,11 @@ why.
 
 ### CI time
 
-CI runs every bench at five corners, with the mismatch samples at tt (10 for the eye and test
-mode, 30 for the gain law, the transimpedance, the stage's operating point and the offsets),
-some 300 runs in all, on 8 cores. At 7407745 it took 66 minutes. The second revision brought
+CI runs every bench at six corners (the five of the locked limits and ff_hot_rclow, ff at
+1.71 V and 85 C with R and C low), with the mismatch samples at tt (10 for the eye and test
+mode, 30 for the gain law, the transimpedance, the stage's operating point and the offsets)
+and 10 of the noise bench at ff_hot_rclow at each end of the supply, some 350 runs in all, on
+8 cores. At 7407745 it took 66 minutes. The second revision brought
 it down without removing a row, sample, corner or fault and without easing a limit: the
 chain's decks use the KLU solver (the same figures at tt as the sparse solver; .noise keeps
 the sparse one, and two transient decks where KLU was no faster); decks that change the code

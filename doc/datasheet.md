@@ -43,7 +43,7 @@ from a `signoff sim ac_max --schematic` run at tt on the same tree.
 | mean photocurrent | 5 to 250 uA cancelled by the mean-current loop (DC_EN = 1) |
 | load | 200 fF from each output to VSS |
 | output common mode | 0.19 V (ss_cold, code 0) to 0.64 V (ff_cold, code 63); it rises with code (table below) |
-| corners | tt (1.8 V, 27 C); ss_hot (1.71 V, 85 C, R and C high); ss_hot_rlow (1.71 V, 85 C, R low, C high); ss_cold (1.71 V, -40 C, R and C high); ff_cold (1.89 V, -40 C, R high, C low) |
+| corners | tt (1.8 V, 27 C); ss_hot (1.71 V, 85 C, R and C high); ss_hot_rlow (1.71 V, 85 C, R low, C high); ss_cold (1.71 V, -40 C, R and C high); ff_cold (1.89 V, -40 C, R high, C low); ff_hot_rclow (ff, 1.71 V, 85 C, R and C low; the project's own, where lvt devices leak most) |
 
 The output common mode (OUTP and OUTN at rest) follows the VGA loads' gate-source voltage,
 so it is lowest at code 0, where the loads carry most current. From `signoff sim
@@ -276,8 +276,8 @@ times, also with DC_EN = 0, so the reported output offset (code 63, dark, DC_EN 
 is left after it: the buffer's offset and the loop's own. Below code 32 (CODE[5] low), where
 the VGA's gain is under 1 and no sensor after it can learn stage 1's offset, the integrator
 returns to its rest state (VI = VR) with a time constant of ~10 us. With DC_EN high it holds
-while the input side is unsettled (the 5 us mean of REF - tia OUT beyond ~10 mV, as while the
-mean-current loop acquires), and for ~3 us after CODE[5] rises it runs 13 times faster, so the
+while the input side is unsettled (the ~2.5 us mean of REF - tia OUT beyond 8.4-11.2 mV over
+the corners, as while the mean-current loop acquires), and for ~3 us after CODE[5] rises it runs 13 times faster, so the
 rest state is corrected within the 2 us that a code step allows. Its integrating capacitor lies
 from VI to VR and starts at rest with the supply.
 

@@ -805,3 +805,37 @@ tia, tia_ref and dcoc with the same corner headers (marked scratch), made on 202
   ripple), so the gear does not fire, and the linear loop at 10 uA (fu ~35-50 kHz, tau 3-5 us)
   leaves more than the ~1.2 uA that code 63 turns into 10 mV. Not yet attempted; listed as unmet.
   Light leaving (50 uA to dark) reads 1.3-3.2 mV and 250 uA arriving at code 28 under 0.4 mV.
+
+## VGA offset window, fast and hot
+
+- ff at 85 C (a sixth sign-off corner now, ff_hot_rclow: 1.71 V, R and C low): in the settled
+  dark at code 63 vga_offset's window UNS read 0.78 VDD at the operating point (0.81 at 1.89 V),
+  so dcoc ran geared for good and the offset loop held with DC_EN high. noise_max_gain_5ua read
+  255.9 nA (limit 250), dcoc_noise_share 75.6 nA (limit 50), model_mid_code 0.667 dB (limit 0.5),
+  offset_after_code_0to63 -12.8 mV (limit +/-10), and both dcoc_gear_quiet rows 1 (`signoff sim`
+  of every bench at that corner, 2026-12-24). Cause: the wired-OR pull-ups XPCU and XPCD (lvt
+  1/1) have their gates on the idle comparator outputs, only ~0.12 V under VDD; at ff and 85 C the
+  two leak 94 nA (UNS held at 0 V, a block bench) against the 69 nA pull-down. The five locked
+  corners have no fast and hot corner. The attempts below ran offset_step and overload_data at
+  the six corners (2026-12-24); a window bench of the block alone gave the trip thresholds (DC)
+  and the trip delay after a 40 mV step at INN, 1.31-2.11 us over the corners before the change.
+- Attempt 1: the pull-ups as pfet_01v8 1/1 (regular Vt). Idle leak gone (2 pA a device), but the
+  trip moved from 6.4-9.2 mV to 11.5-14.5 mV: the device gives only 21 nA at ss_cold with its
+  gate 1 V down, so OU must fall much further. offset_after_light read -13.6 mV at tt and +44.9
+  mV at ss_hot_rlow, offset_after_light_off -66.5 mV there (limits +/-10): the window fires late
+  and the offset loop winds up before it holds.
+- Attempt 2: the pull-ups as lvt 0.42/4 (2 nA a device idle at ff, 85 C; 0.39 uA at ss_cold with
+  the gate 1 V down). Trip 8.0-11.3 mV; the delay after 40 mV rose from 1.56 to 2.11 us at tt.
+  offset_after_light -11.3 mV at tt and -10.4 at ff_cold, offset_after_light_off -11.8 mV at
+  ss_hot_rlow. Cause: the comparator output slews through its ~69 nA tail and a mirror of two
+  20 um2 gates, so the extra ~80 mV that OU must fall costs ~0.5 us.
+- Attempt 3: as 2, with pairs of four fingers against five (balance at n Ut ln(5/4)). Trip back to
+  6.1-8.6 mV, but the delay after 40 mV still 2.0 us at tt, and offset_after_light -10.5 mV at tt.
+  The delay, not the threshold, sets the light rows.
+- Fix: as 2, with the comparators' tails four times the sense tail (~0.28 uA) and their mirrors
+  2/20. Trip 8.4-11.2 mV (~1.6 mV sigma over 30 mismatch samples at tt, 1.7-2.0 before), delay
+  after 40 mV 1.25-1.97 us; the pull-ups leak 7.6-12.7 nA over 20 mismatch samples at ff, 85 C.
+  offset_after_light -4.8 to -6.2 mV over the six corners (-6.2 to -8.0 before at the five),
+  offset_after_light_off -5.5 to +4.2 mV, acquisition of 200 uA 1.7-2.7 us (1.8-2.8 before), the
+  code rows and offset_after_light_10ua within 0.05 mV of before at the five corners. Tails three
+  times (mirrors 1/20) read alike in the chain but leaked 11.3-19.7 nA.
