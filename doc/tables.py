@@ -157,7 +157,8 @@ def summary(row, values, pending, config):
                                if len(corners) > 1 else "")
         else:
             where, value = min(corners, key=lambda item: margin(row, item[1]))
-            result["worst"] = f"{number(value)}{suffix} ({where})" if len(corners) > 1 else ""
+            result["worst"] = (f"{number(value)}{suffix} ({where})"
+                               if len(corners) > 1 or where != "tt" else "")
         judged = corners
     margins = [margin(row, v) for _, v in judged]
     if margins[0] is None:
