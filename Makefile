@@ -57,7 +57,7 @@ mismatch: layout cosim
 # CORNER CROSSINGS, run once outside CI before the corners close
 CROSSINGS        := ss_cold_vhigh,ff_hot_vlow,ss_rclow,ff_rchigh,ss_hot_rclow
 CROSSING_BENCHES := bias_copy dac_sign gain_ctrl_k tia_ac testgen_i vga_stage_op vga_stage_cm \
-                    vga_stage_ac outbuf_ac vga_offset_loop dcoc_loop ac_max noise
+                    vga_stage_ac outbuf_ac vga_offset_loop vga_offset_window dcoc_loop ac_max noise
 
 crossings: layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \

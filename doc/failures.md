@@ -817,8 +817,9 @@ tia, tia_ref and dcoc with the same corner headers (marked scratch), made on 202
   1/1) have their gates on the idle comparator outputs, only ~0.12 V under VDD; at ff and 85 C the
   two leak 94 nA (UNS held at 0 V, a block bench) against the 69 nA pull-down. The five locked
   corners have no fast and hot corner. The attempts below ran offset_step and overload_data at
-  the six corners (2026-12-24); a window bench of the block alone gave the trip thresholds (DC)
-  and the trip delay after a 40 mV step at INN, 1.31-2.11 us over the corners before the change.
+  the six corners (2026-12-24); scratch decks of the block alone, forerunners of
+  benches/vga_offset_window.sp, gave the trip thresholds (DC), the trip delay after a 40 mV step
+  (1.31-2.11 us over the corners before the change) and the pull-ups' idle leak.
 - Attempt 1: the pull-ups as pfet_01v8 1/1 (regular Vt). Idle leak gone (2 pA a device), but the
   trip moved from 6.4-9.2 mV to 11.5-14.5 mV: the device gives only 21 nA at ss_cold with its
   gate 1 V down, so OU must fall much further. offset_after_light read -13.6 mV at tt and +44.9
