@@ -419,7 +419,7 @@ drawn, a model that predicts the law, logic checks that can fail) and stand open
        high in the dark and gears dcoc for good.
      - Medium
      - Pull-ups lvt 0.42/4, comparator tails x4; a sixth corner, ff_hot_rclow.
-     - window_quiet rows; noise_max_gain_5ua
+     - window_pullup_leak, window_trip_least, window_quiet rows; noise_max_gain_5ua
 
 Review of the second revision's plan
 ------------------------------------

@@ -307,6 +307,13 @@ In the settled dark the window stays closed: UNS reads at most 0.011 VDD at the 
 operating point and at the end of power-up (ff_hot_rclow), 0.010 VDD there at 1.89 V and
 0.007-0.013 VDD over 10 mismatch samples at each end of the supply (the window_quiet rows).
 
+At ff, 1.89 V, 85 C with R and C low (a `signoff sim` run of offset_step, typ and offset at
+commit 9a23121, the circuits of 94ae102, 2026-12-25, nominal and 12 mismatch samples), 0 to 63
+reads -10.6 mV, over its row, and is listed as unmet: dcoc's dark residual there is -1.53 mV. Over
+the samples 0 to 63 reads -44.5 to +36.2 mV, 50 uA arriving -7.4 to +9.6 mV and leaving -17.7 to
++6.5 mV (the steps have no mismatch row), while the eye that a slicer at 0 V sees stays at 158-175
+mV and the dark output offset at -8.7 to +8.3 mV (mean +/- 3 sigma).
+
 At power-up (code 63, dark) the output settles within 10 mV in 221 us at tt and 268 us at
 ss_cold (CI run of 94ae102). The power_up_overshoot figure reads 11-26 mV at five corners and
 272 mV at ss_cold:
@@ -449,8 +456,9 @@ before.
 
 `make crossings` runs each block's shortest bench, and the chain's ac_max and noise benches,
 at the crossings the sign-off corners leave out, outside CI. Its run on 2026-12-25 at commit
-94ae102 (its signoff sim command with -j 8), with the core extracted, held all 48 rows at
-every crossing. In the settled dark vga_offset's window read at most 0.011 VDD (ff_hot_vlow).
+ae21a11 (its signoff sim command with -j 8), with the core extracted, held all 50 rows at
+every crossing. In the settled dark vga_offset's window read at most 0.011 VDD (ff_hot_vlow),
+its pull-ups leaked at most 9.3 nA and its least trip threshold was 8.7 mV (ss_cold_vhigh).
 
 | crossing | process, supply, temperature, passives | closest row |
 |---|---|---|
