@@ -385,7 +385,11 @@ notes, test mode over mismatch).
 
 TEST held high after DONE keeps CODE at the last test code (40) and DC_EN low, with the test
 current off, until TEST falls; CODE then returns to AGC_CODE and DC_EN rises, and the
-mean-current loop starts again from its reset state (dcoc_start_up).
+mean-current loop starts again from its reset state (dcoc_start_up). Light present while
+TEST is high is not cancelled, since DC_EN is low, and the VGA offset loop winds up against
+it; after TEST falls in light the output stays far off zero long after the mean-current loop
+has settled, so the test must start and end in the dark. No bench of the project times this
+recovery.
 
 ## Verilog-A model
 
