@@ -299,7 +299,7 @@ Review of the built chain
 
 The chain as built at commit 7407745, with every row of the specification met at five corners,
 was reviewed as a whole (S1 to S15), each fault confirmed by a short run of one bench at one
-corner (the review's figures are those runs'). S16 was found later, at a fast and hot corner. S4 to S10 are the next revision's (matching as
+corner (the review's figures are those runs'). S16 was found later, at a fast and hot corner, and S17 over mismatch. S4 to S10 are the next revision's (matching as
 drawn, a model that predicts the law, logic checks that can fail) and stand open here.
 
 .. list-table::
@@ -420,6 +420,13 @@ drawn, a model that predicts the law, logic checks that can fail) and stand open
      - Medium
      - Pull-ups lvt 0.42/4, comparator tails x4; a sixth corner, ff_hot_rclow.
      - window_pullup_leak, window_trip_least, window_quiet rows; noise_max_gain_5ua
+   * - S17
+     - tt over 30 mismatch samples: the window's least trip threshold falls to 4.7 mV, six
+       samples under the 8 mV that the largest data's ripple (3.1-4.9 mV at the corners) is
+       held under, so a sample can gear dcoc under normal data.
+     - Medium
+     - Open: not attempted. The gear stayed off under the largest data in 12 samples at tt.
+     - window_trip_least_mismatch (missed, listed)
 
 Review of the second revision's plan
 ------------------------------------

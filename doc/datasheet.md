@@ -305,7 +305,12 @@ leaving reads -5.5 to +4.2 mV and 250 uA arriving at code 28 under 0.8 mV. 10 uA
 63 (8.6 mV at the tia, under the window) reads +7.2 to +30.3 mV, over the +/-10 mV row, and is
 listed as unmet: the linear loop alone is too slow for it at code 63. The gear never turned on
 under the largest normal data, whose ripple on the window's filters reached 3.1-4.9 mV against
-the window's least threshold of 8.4 mV (the dcoc_gear_quiet and gear_window_ripple rows).
+the window's least threshold of 8.4 mV (the dcoc_gear_quiet and gear_window_ripple rows). That
+threshold holds at the corners without mismatch. Over 30 mismatch samples at tt the least
+threshold reads 4.7-11.2 mV, six samples under 8 mV (window_trip_least_mismatch, listed as
+unmet), so a sample can gear dcoc under normal data. Over 12 mismatch samples at tt the ripple
+reached 3.1-5.5 mV and the gear stayed off. Both are `signoff sim` runs at commit bd32ef5
+(2026-12-25), of vga_offset_window and of overload_data.
 
 In the settled dark the window stays closed: in the same run UNS reads at most 0.011 VDD at the noise bench's
 operating point and at the end of power-up (ff_hot_rclow), 0.010 VDD there at 1.89 V and

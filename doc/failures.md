@@ -840,3 +840,15 @@ tia, tia_ref and dcoc with the same corner headers (marked scratch), made on 202
   offset_after_light_off -5.5 to +4.2 mV, acquisition of 200 uA 1.7-2.7 us (1.8-2.8 before), the
   code rows and offset_after_light_10ua within 0.05 mV of before at the five corners. Tails three
   times (mirrors 1/20) read alike in the chain but leaked 11.3-19.7 nA.
+
+## VGA offset window over mismatch
+
+- window_trip_least holds the window's least trip threshold at 8 mV or more at the six corners
+  (8.4-11.2 mV), the premise of gear_window_ripple_agc, but no row read it over mismatch. Over 30
+  samples at tt it reads 4.7-11.2 mV, 1.5 mV sigma, six samples under 8 mV (`signoff sim` of
+  vga_offset_window at bd32ef5, 2026-12-25). Cause: each comparator's pair (lvt 12/4 against
+  16/4) and mirror (lvt 2/20) add their offsets to a threshold of only n Ut ln(4/3). Over 12
+  samples at tt the largest data's ripple at code 28 read 3.1-5.5 mV and the gear stayed off
+  (`signoff sim` of overload_data at bd32ef5), so a sample with both ends of the spread would
+  gear dcoc under normal data. The row window_trip_least_mismatch now reads it; not attempted,
+  listed as unmet.
