@@ -161,8 +161,8 @@ why.
 
 CI runs every bench at six corners (the five of the locked limits and ff_hot_rclow, ff at
 1.71 V and 85 C with R and C low), with the mismatch samples at tt (10 for the eye and test
-mode, 30 for the gain law, the transimpedance, the stage's operating point and the offsets)
-and 10 of the noise bench at ff_hot_rclow at each end of the supply, some 350 runs in all, on
+mode, 30 for the gain law, the transimpedance, the stage's operating point, the offsets and
+the offset loop's window) and 10 of the noise bench at ff_hot_rclow at each end of the supply, some 350 runs in all, on
 8 cores. At 7407745 it took 66 minutes. The second revision brought
 it down without removing a row, sample, corner or fault and without easing a limit: the
 chain's decks use the KLU solver (the same figures at tt as the sparse solver; .noise keeps
@@ -176,7 +176,7 @@ in the order of their first row, those rows list the longest benches first. The 
 sim` process, one run at a time a bench, 2026-12-24), before (commit 42bae35 with those
 changes taken out) and after (42bae35, and 42bae35 with the test-mode reltol):
 
-| bench | runs in CI | before, s | after, s |
+| bench | runs in CI at 42bae35 | before, s | after, s |
 |---|---|---|---|
 | overload_data | 5 | 413 | 288 |
 | testmode | 15 | 176 | 121 |
